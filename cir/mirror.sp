@@ -11,9 +11,12 @@
 * diode-connected cascode (gate = DRAIN). Each output unit's cascode gate sits at DRAIN and its
 * mirror gate at G, so at equal current density the output's mirror device has the same
 * source-drain voltage as the input's (Vsd = Vsg) at every current: the ratio needs no cascode
-* bias and stays flat over three decades. A fixed cascode bias cannot do that: a cascode gate
-* set for 20 uA a unit leaves the input cascode in triode at 20 nA and the input and output
-* mirror devices 0.17 V apart in Vsd (see docs/design-notes.md). One PMOS output unit is ISRC;
+* bias and stays flat over three decades. This is the aim of the regulated cascodes in
+* "Oscillator-Based CMOS Readout Interfaces for Gas Sensing Applications", section 4.1.2 (mirror
+* drains held at the reference diodes' voltage), reached here without amplifiers. A fixed
+* cascode bias cannot do that: a cascode gate set for 20 uA a unit leaves the input cascode in
+* triode at 20 nA and the input and output mirror devices 0.17 V apart in Vsd (see
+* docs/design-notes.md). One PMOS output unit is ISRC;
 * the other feeds a 1:1 NMOS pair built the same way, whose output is ISNK.
 *
 * Sizes: weak inversion at the 20 uA unit current (design review R10): PMOS W/L >= 150 and
