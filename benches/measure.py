@@ -5,7 +5,8 @@ Each command reads one file that a deck wrote with ngspice's wrdata or print int
 and prints figures as `name = number` for signoff. Any missing, empty, short or garbled input is an
 error (exit status 1), never a figure.
 
-    measure.py pm FILE            phase margin of a loop gain T(f) (wrdata of real(T) and imag(T))
+    measure.py pm FILE...         phase margin of a loop gain T(f) (wrdata of real(T) and imag(T));
+                                  with several files (one loop each), the worst of them
     measure.py trim FILE          two-point trim at 1 k and 1 M, errors at 10 k and 100 k
     measure.py spread FILE NAME   largest change of a period over a set of conditions, in %
     measure.py reading FILE       resistance read from the counter's n_per and n_clk
@@ -114,6 +115,13 @@ def phase_margin(points):
     return pm, f_cross, 20 * math.log10(mags[0])
 
 
+def worst_margin(loops):
+    """(pm_deg, f_cross_hz, a0_db) of the loop with the lowest phase margin among several."""
+    if not loops:
+        raise BadInput("no loop given")
+    return min((phase_margin(points) for points in loops), key=lambda result: result[0])
+
+
 def loop_points(path):
     """Rows (f, re, im) from wrdata of real(T) and imag(T): columns f re f im."""
     rows = numbers(path, 4)
@@ -163,7 +171,7 @@ def main(argv):
         raise BadInput(__doc__.strip())
     command, path = argv[1], argv[2]
     if command == "pm":
-        pm, f_cross, a0 = phase_margin(loop_points(path))
+        pm, f_cross, a0 = worst_margin([loop_points(name) for name in argv[2:]])
         print(f"pm_deg = {pm:.4f}\nugf_khz = {f_cross / 1e3:.4f}\na0_db = {a0:.3f}")
     elif command == "trim":
         given = named(path)

@@ -104,6 +104,25 @@ class PhaseMargin(unittest.TestCase):
             measure.phase_margin(list(reversed(loop_gain(1e4, [10.0]))))
 
 
+class WorstMargin(unittest.TestCase):
+    def test_the_worst_loop_is_taken_in_either_order(self):
+        good = loop_gain(1e4, [10.0, 1e6])
+        poor = loop_gain(1e4, [10.0, 1e5])
+        want, _ = exact_pm(1e4, [10.0, 1e5])
+        for loops in ([good, poor], [poor, good]):
+            pm, _, _ = measure.worst_margin(loops)
+            self.assertAlmostEqual(pm, want, delta=0.2)
+
+    def test_one_bad_loop_among_good_ones_fails(self):
+        good = loop_gain(1e4, [10.0, 1e6])
+        with self.assertRaises(measure.BadInput):
+            measure.worst_margin([good, good[:2]])
+
+    def test_no_loop_fails(self):
+        with self.assertRaises(measure.BadInput):
+            measure.worst_margin([])
+
+
 class Trim(unittest.TestCase):
     def periods(self, alpha=0.5e-9, offset=40e-9, bow=None):
         bow = bow or {}

@@ -1,0 +1,58 @@
+* integ_ota: the integrator's amplifier, a folded cascode with a PMOS input pair.
+*
+* Ports: INP   non-inverting input, at VCM (1.05 V)
+*        INN   inverting input, the summing node SUM (Cint from SUM to OUT closes the loop)
+*        OUT   the ramp, 0.6 .. 1.6 V, into Cint and the two comparators' gates
+*        IB    bias: the bias block sinks about 5 uA out of this pin
+*        VDD VSS
+*
+* Topology ("Oscillator-Based CMOS Readout Interfaces for Gas Sensing Applications", section
+* 3.1.3): PMOS pair (INN on the output side, so that OUT falls as INN rises) folded into NMOS
+* sinks, NMOS cascodes, and a low-voltage cascode PMOS mirror on top that turns the two branches
+* into one output. The cascode gates VCN and VCP come from small diode branches of the same
+* bias current, so every device tracks the bias over the corners.
+* Currents (x 5 uA of IB at tt): tail 60 uA, sinks 60 uA each, cascode branches 30 uA each,
+* bias branches 20 uA, IB itself 5 uA: about 205 uA (budget 250 uA).
+* Compensation: the loop sees the comparators' gates and the summing node through Cint at OUT,
+* a few hundred fF, which would put the crossover above 1 GHz, beyond the folding poles;
+* CL = 1.35 pF of cap_cmim at OUT holds the crossover near 80 MHz (GBW >= 40 MHz) and the folding
+* poles (gm of the NMOS cascodes over the folding node, several hundred MHz) well beyond it.
+* Slew: 60 uA / (CL + loads) is about 35 V/us (>= 10 V/us).
+
+.subckt integ_ota INP INN OUT IB VDD VSS
+* --- bias: IB into a diode PMOS, copies of it set the tail and the bias branches
+XMPB IB IB VDD VDD sg13_hv_pmos w=10u l=2u
+* tail: 12 x the diode (60 uA); W/L 60 keeps its Vsd need near 0.2 V at 2.7 V
+XMPT TAIL IB VDD VDD sg13_hv_pmos w=120u l=2u ng=12
+* VBN: 10 uA into a diode NMOS; the sinks are 6 x its size (60 uA)
+XMPBN NBN IB VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+XMNB NBN NBN VSS VSS sg13_hv_nmos w=8u l=2u
+* VCN: 5 uA into a long diode NMOS (W/L 0.5), about 1 V: leaves the sinks 0.3 V of Vds
+XMPCN NCN IB VDD VDD sg13_hv_pmos w=10u l=2u
+XMNCN NCN NCN VSS VSS sg13_hv_nmos w=2u l=4u
+* VCP: 5 uA (a copy of XMNB at half size) out of a long diode PMOS (W/L 0.67), VDD - 1.2 V:
+* leaves the top PMOS about 0.35 V of Vsd
+XMNCP NCP NBN VSS VSS sg13_hv_nmos w=4u l=2u
+XMPCP NCP NCP VDD VDD sg13_hv_pmos w=2u l=3u
+* --- input pair: W/L 40 at 30 uA, near weak inversion for gm (about 0.7 mS each); bulk at the
+* common source for headroom at VCM = 1.05 V and 2.7 V
+XM1 FA INP TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
+XM2 FB INN TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
+* --- folding sinks, 60 uA each
+XMN3 FA NBN VSS VSS sg13_hv_nmos w=48u l=2u ng=4
+XMN4 FB NBN VSS VSS sg13_hv_nmos w=48u l=2u ng=4
+* --- NMOS cascodes, 30 uA each: short and wide for a high folding pole
+XMN5 A NCN FA VSS sg13_hv_nmos w=20u l=0.5u ng=2
+XMN6 OUT NCN FB VSS sg13_hv_nmos w=20u l=0.5u ng=2
+* --- PMOS low-voltage cascode mirror, 30 uA each: gates of the lower pair at node A
+XMP7 PA A VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMP8 PB A VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMP9 A NCP PA PA sg13_hv_pmos w=20u l=0.5u ng=2
+XMP10 OUT NCP PB PB sg13_hv_pmos w=20u l=0.5u ng=2
+* --- load capacitor for the phase margin: 30 x 30 um of cap_cmim, 1.35 pF
+XCL OUT VSS cap_cmim w=30u l=30u
+* wire estimates: the folding nodes and the tail run across the pair (about 40 um of Metal2)
+Cw_fa FA VSS 5f $ wire estimate
+Cw_fb FB VSS 5f $ wire estimate
+Cw_tail TAIL VSS 5f $ wire estimate
+.ends integ_ota

@@ -1,0 +1,308 @@
+// jujora_counter_tb: self-checking Icarus bench of the counter (rtl/jujora_counter.sv).
+//
+// CLK is 10 MHz; OSC_D is a square wave of a known period, started off the CLK grid so that no
+// edge of it meets a CLK edge. Cases: known periods (5 us, 0.5 us, 4.3217 us, 450 ns) on the 25 us
+// and 2.5 ms gates, n_clk within 1 CLK of n_per x period; OSC stuck low and stuck high; OSC
+// stopping mid-gate; OSC at CLK/2.5; EN dropped for 1 ms during a 2.5 ms gate; SEL requested while
+// busy; a start held high; counts saturating; reset with every input unknown.
+// Prints one line for each failed check (`FAIL <case>: ...`), then `reset_x = N` (output bits
+// that were X or Z after reset) and `failures = N` (failed checks).
+
+`timescale 1ns/1ps
+
+module jujora_counter_tb;
+
+  localparam real TCLK = 100.0;         // ns
+  localparam int SETTLE = 5000;         // CLK
+  localparam int WATCHDOG = 20000;      // CLK
+  localparam int GATE_25US = 250, GATE_2M5 = 25000;
+
+  logic clk = 1'b0, rst_n, start, en, osc;
+  logic [1:0] gate, sel_req;
+  logic [1:0] sel, status;
+  logic [19:0] n_per;
+  logic [23:0] n_clk;
+  logic done, busy;
+
+  jujora_counter dut (.clk, .rst_n, .start, .gate, .en, .sel_req, .osc, .sel, .n_per, .n_clk,
+                      .done, .busy, .status);
+
+  always #(TCLK / 2) clk = ~clk;
+
+  // --- OSC_D: mode 0 runs at osc_period_ns, 1 is stuck low, 2 stuck high ----------------------
+  real osc_period_ns = 5000.0;
+  int osc_mode = 1;
+  initial begin
+    osc = 1'bx;
+    #13.7;                                 // off the CLK grid
+    forever begin
+      if (osc_mode == 0) begin
+        osc = (osc === 1'b1) ? 1'b0 : 1'b1;
+        #(osc_period_ns / 2);
+      end else begin
+        osc = (osc_mode == 2);
+        #(TCLK / 4);
+      end
+    end
+  end
+
+  int failures = 0;
+  int reset_x = 0;
+  longint clk_count = 0;
+  always @(posedge clk) clk_count <= clk_count + 1;
+
+  task automatic fail(input string name, input string what);
+    failures++;
+    $display("FAIL %s: %s", name, what);
+  endtask
+
+  task automatic check(input bit ok, input string name, input string what);
+    if (!ok) fail(name, what);
+  endtask
+
+  // one CLK, inputs change on the falling edge
+  task automatic clocks(input int n);
+    repeat (n) @(negedge clk);
+  endtask
+
+  // start pulse; returns the CLK count at the start
+  task automatic pulse_start(input logic [1:0] g, output longint t0);
+    @(negedge clk);
+    gate = g;
+    start = 1'b1;
+    t0 = clk_count;
+    @(negedge clk);
+    start = 1'b0;
+    gate = 2'bxx;                          // held inside while busy
+  endtask
+
+  // wait for done, at most max_clk; returns the CLK count at done
+  task automatic wait_done(input string name, input int max_clk, output longint t1);
+    int n = 0;
+    while (!(done === 1'b1) && n < max_clk) begin
+      @(negedge clk);
+      n++;
+    end
+    t1 = clk_count;
+    if (done !== 1'b1) fail(name, $sformatf("no done within %0d CLK", max_clk));
+    check(busy === 1'b0, name, "busy high with done");
+  endtask
+
+  // a conversion of a running OSC: status ok, n_clk within 1 CLK of n_per x period, the gate met
+  task automatic convert_known(input string name, input real period_ns, input logic [1:0] g,
+                               input int gate_clk);
+    longint t0, t1;
+    real truth;
+    osc_mode = 0;
+    osc_period_ns = period_ns;
+    pulse_start(g, t0);
+    check(busy === 1'b1 && done === 1'b0, name, "busy not high or done not low after start");
+    wait_done(name, SETTLE + gate_clk + 4 * int'(period_ns / TCLK) + 100, t1);
+    truth = n_per * period_ns / TCLK;
+    $display("%s: n_per = %0d, n_clk = %0d, truth = %.2f CLK, status = %b", name, n_per, n_clk,
+             truth, status);
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+    check(n_per > 0 && (n_clk - truth) <= 1.0 && (truth - n_clk) <= 1.0, name,
+          $sformatf("n_clk %0d against %.2f", n_clk, truth));
+    check(n_clk >= gate_clk && n_clk <= gate_clk + period_ns / TCLK + 1.0, name,
+          $sformatf("n_clk %0d outside the gate %0d plus a period", n_clk, gate_clk));
+  endtask
+
+  // a conversion that must end with status no_osc within the watchdog time (plus the wait)
+  task automatic convert_dead(input string name, input int mode);
+    longint t0, t1;
+    osc_mode = mode;
+    clocks(10);
+    pulse_start(2'b00, t0);
+    wait_done(name, WATCHDOG + SETTLE + 100, t1);
+    $display("%s: status = %b after %0d CLK", name, status, t1 - t0);
+    check(status === 2'b01, name, $sformatf("status %b, expected no_osc", status));
+    check(t1 - t0 >= WATCHDOG - 5 && t1 - t0 <= WATCHDOG + 10, name,
+          $sformatf("ended after %0d CLK, not at the 2 ms watchdog", t1 - t0));
+  endtask
+
+  // the selected channel never moves while busy
+  logic [1:0] sel_at_start;
+  int sel_moved = 0;
+  always @(negedge clk) begin
+    if (busy === 1'b1 && sel !== sel_at_start) sel_moved++;
+    if (busy !== 1'b1) sel_at_start = sel;
+  end
+
+  // output bits that are X or Z now
+  function automatic int unknown_bits();
+    logic [51:0] all = {sel, n_per, n_clk, done, busy, status};
+    int n = 0;
+    for (int i = 0; i < $bits(all); i++) if (all[i] !== 1'b0 && all[i] !== 1'b1) n++;
+    return n;
+  endfunction
+
+  initial begin
+    longint t0, t1, t_sel, t_en;
+    string name;
+
+    // --- reset with every input unknown ---------------------------------------------------------
+    rst_n = 1'b0;
+    start = 1'bx;
+    gate = 2'bxx;
+    en = 1'bx;
+    sel_req = 2'bxx;
+    #1;
+    reset_x += unknown_bits();             // asynchronous reset: defined at once
+    clocks(3);
+    reset_x += unknown_bits();
+    check(done === 1'b0 && busy === 1'b0 && status === 2'b00 && n_per === 0 && n_clk === 0
+          && sel === 2'b00, "reset", "outputs not at their reset values");
+    start = 1'b0;
+    en = 1'b0;
+    sel_req = 2'b01;
+    osc_mode = 0;
+    clocks(2);
+    rst_n = 1'b1;
+    clocks(3);
+    reset_x += unknown_bits();
+    check(sel === 2'b01, "reset", "sel did not take sel_req while idle");
+    en = 1'b1;
+
+    // --- known periods ----------------------------------------------------------------------------
+    convert_known("osc_5us_gate_25us", 5000.0, 2'b00, GATE_25US);
+    convert_known("osc_0u5_gate_25us", 500.0, 2'b00, GATE_25US);
+    convert_known("osc_4u3217_gate_25us", 4321.7, 2'b00, GATE_25US);
+    convert_known("osc_450ns_gate_25us", 450.0, 2'b00, GATE_25US);
+    convert_known("osc_5us_gate_2m5", 5000.0, 2'b01, GATE_2M5);
+    convert_known("osc_0u5_gate_2m5", 500.0, 2'b01, GATE_2M5);
+
+    // --- the first conversion after a channel change waits 0.5 ms and drops a period ------------
+    name = "settling_wait";
+    osc_mode = 0;
+    osc_period_ns = 5000.0;
+    @(negedge clk);
+    sel_req = 2'b10;
+    t_sel = clk_count;
+    clocks(2);
+    check(sel === 2'b10, name, "sel did not follow sel_req while idle");
+    pulse_start(2'b00, t0);
+    wait_done(name, SETTLE + 2 * GATE_25US + 300, t1);
+    // the wait, then up to two periods (arming and the dropped one), then the gate
+    check(t1 - t_sel >= SETTLE + 50 + GATE_25US, name,
+          $sformatf("done %0d CLK after the channel change, before the wait ran out", t1 - t_sel));
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+
+    // --- OSC stuck and stopping -------------------------------------------------------------------
+    convert_dead("osc_stuck_low", 1);
+    convert_dead("osc_stuck_high", 2);
+
+    name = "osc_stops_mid_gate";
+    osc_mode = 0;
+    osc_period_ns = 5000.0;
+    clocks(200);
+    pulse_start(2'b01, t0);
+    clocks(10000);                         // 1 ms into the 2.5 ms gate
+    check(busy === 1'b1, name, "not busy 1 ms into the gate");
+    osc_mode = 1;
+    t1 = clk_count;
+    wait_done(name, WATCHDOG + 100, t1);
+    $display("%s: status = %b, n_per = %0d", name, status, n_per);
+    check(status === 2'b01, name, $sformatf("status %b, expected no_osc", status));
+
+    // --- OSC faster than the counter can follow: CLK / 2.5 ----------------------------------------
+    name = "osc_clk_over_2u5";
+    osc_mode = 0;
+    osc_period_ns = 2.5 * TCLK;
+    clocks(20);
+    pulse_start(2'b00, t0);
+    wait_done(name, GATE_25US + 2000, t1);
+    $display("%s: status = %b, n_per = %0d, n_clk = %0d", name, status, n_per, n_clk);
+    check(status === 2'b10, name, $sformatf("status %b, expected over_range", status));
+
+    // --- EN dropped for 1 ms during a 2.5 ms gate --------------------------------------------------
+    name = "en_dropped_1ms";
+    osc_mode = 0;
+    osc_period_ns = 5000.0;
+    clocks(20);
+    pulse_start(2'b01, t0);
+    clocks(5000);                          // 0.5 ms into the gate
+    en = 1'b0;
+    t_en = clk_count;
+    clocks(1);
+    wait_done(name, 5, t1);
+    check(t1 - t_en <= 3, name, $sformatf("ended %0d CLK after EN fell, not at once", t1 - t_en));
+    check(status === 2'b01, name, $sformatf("status %b, expected no_osc", status));
+    clocks(10000 - (t1 - t_en) - 1);
+    en = 1'b1;
+    t_en = clk_count;
+    check(done === 1'b1 && status === 2'b01, name, "done or no_osc did not hold while EN was low");
+    // EN back: the next conversion waits 0.5 ms from the rise of EN
+    pulse_start(2'b00, t0);
+    wait_done(name, SETTLE + GATE_25US + 300, t1);
+    check(t1 - t_en >= SETTLE + 50 + GATE_25US, name,
+          $sformatf("done %0d CLK after EN rose, before the wait ran out", t1 - t_en));
+    check(status === 2'b00, name, $sformatf("after EN back: status %b, expected ok", status));
+
+    // --- SEL requested while busy: held until done, then the wait restarts -------------------------
+    name = "sel_change_while_busy";
+    sel_moved = 0;
+    pulse_start(2'b01, t0);
+    clocks(3000);
+    sel_req = 2'b11;
+    clocks(100);
+    check(sel === 2'b10, name, "sel followed sel_req while busy");
+    wait_done(name, GATE_2M5 + 500, t1);
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+    check(sel_moved == 0, name, $sformatf("sel moved %0d times while busy", sel_moved));
+    clocks(2);
+    t_sel = clk_count;
+    check(sel === 2'b11, name, "sel did not take the request after done");
+    pulse_start(2'b00, t0);
+    wait_done(name, SETTLE + GATE_25US + 300, t1);
+    check(t1 - t_sel >= SETTLE + 50 + GATE_25US, name,
+          $sformatf("done %0d CLK after sel moved, before the wait ran out", t1 - t_sel));
+
+    // --- start held high gives one conversion ------------------------------------------------------
+    name = "start_level";
+    @(negedge clk);
+    gate = 2'b00;
+    start = 1'b1;
+    wait_done(name, GATE_25US + 300, t1);
+    clocks(2000);
+    check(done === 1'b1 && busy === 1'b0, name, "a held start began a second conversion");
+    start = 1'b0;
+    clocks(2);
+    start = 1'b1;
+    clocks(2);
+    check(busy === 1'b1 && done === 1'b0, name, "start low then high did not begin a conversion");
+    start = 1'b0;
+    wait_done(name, GATE_25US + 300, t1);
+
+    // --- counts saturate and set overflow ----------------------------------------------------------
+    name = "overflow";
+    osc_period_ns = 500.0;
+    pulse_start(2'b00, t0);
+    while (dut.state != dut.COUNT) @(negedge clk);
+    clocks(20);
+    dut.n_per = 20'hFFFFD;                 // three edges short of the top
+    wait_done(name, GATE_25US + 300, t1);
+    check(n_per === 20'hFFFFF, name, $sformatf("n_per %h, not held at its top", n_per));
+    check(status === 2'b11, name, $sformatf("status %b, expected overflow", status));
+
+    // --- reset during a conversion -----------------------------------------------------------------
+    name = "reset_while_busy";
+    pulse_start(2'b01, t0);
+    clocks(1000);
+    rst_n = 1'b0;
+    #1;
+    reset_x += unknown_bits();
+    check(busy === 1'b0 && done === 1'b0 && n_per === 0 && n_clk === 0 && status === 2'b00,
+          name, "outputs not at their reset values");
+    clocks(2);
+    rst_n = 1'b1;
+    clocks(2);
+    reset_x += unknown_bits();
+
+    $display("reset_x = %0d", reset_x);
+    check(reset_x == 0, "reset", $sformatf("%0d output bits X or Z after reset", reset_x));
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
