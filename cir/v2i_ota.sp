@@ -76,7 +76,7 @@ XMPI K2 IB VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 XMPS X YAB K2 VDD sg13_hv_pmos w=2u l=0.45u
 * --- hold: BD high while the bias flows (1 uA against a weak 0.5u/10u pull-down)
 XMDP BD IB VDD VDD sg13_hv_pmos w=4u l=2u
-XMDN BD VDD VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMDN BD VSS VSS VSS sg13_hv_nmos w=0.5u l=10u
 * HOLDH = NAND(ENH, BD)
 XMHP1 HOLDH ENH VDD VDD sg13_hv_pmos w=1u l=0.45u
 XMHP2 HOLDH BD VDD VDD sg13_hv_pmos w=1u l=0.45u
