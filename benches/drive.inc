@@ -1,13 +1,14 @@
 * drive.inc: the logic-side inputs for whole-channel benches without the counter. EN and the
-* channel select come from a 1.2 V logic output (about 1 kOhm on and 2 ns edges); the select
-* is set by the parameters s1 s0 (0 or 1), which a deck changes with alterparam. VDD and VDDD come
-* from the corner's {vdd} and {vddd} through 0.5 Ohm of supply wiring.
-.param s1=0 s0=1
+* channel select come from a 1.2 V logic output (about 1 kOhm on); EN is high from the start, so
+* the operating point is the running channel. The select is set by the parameters s1 s0 (0 or 1),
+* which the deck defines with .param (and may change with alterparam). VDD and VDDD come from the
+* corner's {vdd} and {vddd} through 0.5 Ohm of supply wiring; a deck that changes the supply sets
+* vdd with alterparam.
 VDDS vdd_s 0 {vdd}
 RVDD vdd_s vdd 0.5
 VDDDS vddd_s 0 {vddd}
 RVDDD vddd_s vddd 0.5
-VENS en_s 0 PWL(0 0 2n {vddd})
+VENS en_s 0 {vddd}
 REN en_s en 1k
 VS0S sel0_s 0 {s0*vddd}
 RSEL0 sel0_s sel0 1k

@@ -10,6 +10,12 @@ error (exit status 1), never a figure.
     measure.py trim FILE          two-point trim at 1 k and 1 M, errors at 10 k and 100 k
     measure.py spread FILE NAME   largest change of a period over a set of conditions, in %
     measure.py reading FILE       resistance read from the counter's n_per and n_clk
+    measure.py startup T0 THRESHOLD FILE...
+                                  start-up time: from T0 to the end of the first period that is
+                                  within 1 % of the final period, with every later one; with
+                                  several files (one start-up case each), the slowest
+    measure.py settle T0 FILE     settling time: from T0 until a signal stays within 1 % of its
+                                  final value (the mean of the record's last tenth)
 """
 
 import math
@@ -158,6 +164,62 @@ def spread(values, reference):
     return 100 * (max(values) - min(values)) / reference
 
 
+def waveform(path):
+    """Rows (t, v) from wrdata of one vector (columns t v), t rising."""
+    rows = [(t, v) for t, v in numbers(path, 2)]
+    times = [t for t, _ in rows]
+    if len(rows) < 3 or any(b <= a for a, b in zip(times, times[1:])):
+        raise BadInput(f"{path}: fewer than three points, or time not rising")
+    return rows
+
+
+def rising_edges(rows, threshold):
+    """Times at which v rises through the threshold, by linear interpolation."""
+    edges = []
+    for (t0, v0), (t1, v1) in zip(rows, rows[1:]):
+        if v0 < threshold <= v1:
+            edges.append(t0 + (threshold - v0) / (v1 - v0) * (t1 - t0))
+    return edges
+
+
+START_BAND = 0.01             # a period counts as started within 1 % of the final one
+
+
+def start_time(edges, t0):
+    """Time from t0 to the end of the first period within 1 % of the final period, all later
+    periods within it too. The final period is the mean of the last two."""
+    if len(edges) < 5:
+        raise BadInput(f"{len(edges)} rising edges: too few to find a final period")
+    periods = [b - a for a, b in zip(edges, edges[1:])]
+    final = (periods[-1] + periods[-2]) / 2
+    first_good = len(periods)
+    for k in range(len(periods) - 1, -1, -1):
+        if abs(periods[k] / final - 1) > START_BAND:
+            break
+        first_good = k
+    if first_good > len(periods) - 3:
+        raise BadInput("the last periods are not within 1 % of each other: not started in the record")
+    return edges[first_good + 1] - t0
+
+
+def settle_time(rows, t0, band=0.01):
+    """Time from t0 until v stays within band of its final value (mean of the last tenth)."""
+    t_end = rows[-1][0]
+    tail = [v for t, v in rows if t >= t_end - 0.1 * (t_end - rows[0][0])]
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise BadInput("the final value is zero: no band to settle in")
+    last_out = None
+    for t, v in rows:
+        if t >= t0 and abs(v / final - 1) > band:
+            last_out = t
+    if last_out is None:
+        return 0.0, final
+    if last_out >= t_end - 0.1 * (t_end - rows[0][0]):
+        raise BadInput("still outside the band in the record's last tenth: not settled")
+    return last_out - t0, final
+
+
 def reading(n_per, n_clk, r_true):
     """Relative error in % of R = n_clk T_clk / (n_per alpha) against the sensor's R."""
     if n_per < 1 or n_clk < 1 or n_per != int(n_per) or n_clk != int(n_clk):
@@ -193,6 +255,17 @@ def main(argv):
                 raise BadInput(f"{path}: no {name} line")
         r_read, err = reading(given["n_per"], given["n_clk"], given["r_ohm"])
         print(f"r_read_ohm = {r_read:.2f}\nr_err_pct = {err:.5f}")
+    elif command == "startup":
+        if len(argv) < 5:
+            raise BadInput("startup T0 THRESHOLD FILE...")
+        t0, threshold = float(argv[2]), float(argv[3])
+        worst = max(start_time(rising_edges(waveform(name), threshold), t0) for name in argv[4:])
+        print(f"t_start_us = {worst * 1e6:.4f}")
+    elif command == "settle":
+        if len(argv) != 4:
+            raise BadInput("settle T0 FILE")
+        t_settle, final = settle_time(waveform(argv[3]), float(argv[2]))
+        print(f"t_settle_us = {t_settle * 1e6:.4f}\nfinal = {final:.6g}")
     else:
         raise BadInput(f"unknown command {command!r}")
 

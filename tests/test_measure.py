@@ -193,6 +193,67 @@ class Reading(unittest.TestCase):
                 measure.reading(n_per, n_clk, 1e4)
 
 
+def square_wave(edges, t_end, high=1.2, step=10e-9):
+    """(t, v) rows of a wave that rises at each time in edges and falls half a period later."""
+    rows, t, k = [], 0.0, 0
+    falls = [(a + b) / 2 for a, b in zip(edges, edges[1:])] + [edges[-1] + 1.0]
+    while t <= t_end:
+        level = any(a <= t < f for a, f in zip(edges, falls))
+        rows.append((t, high if level else 0.0))
+        t += step
+    return rows
+
+
+class StartUp(unittest.TestCase):
+    def test_a_steady_wave_starts_at_its_first_period(self):
+        edges = [1e-6 + 5e-6 * k for k in range(8)]
+        self.assertAlmostEqual(measure.start_time(edges, 0.0), 6e-6, delta=1e-12)
+
+    def test_a_long_first_period_is_waited_out(self):
+        # periods 15, 5.2, 5.04, then 5 us: the first within 1 % ends at the fourth edge
+        edges = [0.0, 15e-6, 20.2e-6, 25.24e-6] + [25.24e-6 + 5e-6 * k for k in range(1, 6)]
+        self.assertAlmostEqual(measure.start_time(edges, 0.0), 25.24e-6, delta=1e-12)
+        self.assertAlmostEqual(measure.start_time(edges, 2e-6), 23.24e-6, delta=1e-12)
+
+    def test_a_wave_that_has_not_settled_fails(self):
+        edges = [0.0]
+        for k in range(8):
+            edges.append(edges[-1] + 5e-6 * (1 + 0.1 * (-1) ** k))
+        with self.assertRaises(measure.BadInput):
+            measure.start_time(edges, 0.0)
+
+    def test_too_few_edges_fail(self):
+        with self.assertRaises(measure.BadInput):
+            measure.start_time([0.0, 5e-6, 10e-6], 0.0)
+
+    def test_edges_are_found_rising_only_and_interpolated(self):
+        rows = [(0.0, 0.0), (1.0, 1.0), (2.0, 0.0), (3.0, 0.0), (4.0, 1.2)]
+        self.assertEqual(measure.rising_edges(rows, 0.6), [0.6, 3.5])
+
+
+class Settle(unittest.TestCase):
+    def test_an_exponential_settles_at_its_known_time(self):
+        # 1 + e^-(t - 1)/tau after t0 = 1: within 1 % once e^-x < 0.01, x = tau ln 100
+        tau = 10e-6
+        rows = [(k * 1e-7, 2.0 if k * 1e-7 < 1e-6 else 1 + math.exp(-(k * 1e-7 - 1e-6) / tau))
+                for k in range(20000)]
+        t, final = measure.settle_time(rows, 1e-6)
+        self.assertAlmostEqual(t, tau * math.log(100), delta=2e-7)
+        self.assertAlmostEqual(final, 1.0, delta=1e-6)
+
+    def test_a_falling_and_a_rising_approach_settle_alike(self):
+        tau = 10e-6
+        for sign in (1, -1):
+            rows = [(k * 1e-7, 1 + sign * math.exp(-k * 1e-7 / tau)) for k in range(20000)]
+            t, _ = measure.settle_time(rows, 0.0)
+            self.assertAlmostEqual(t, tau * math.log(100), delta=2e-7)
+
+    def test_a_signal_still_moving_at_the_end_fails(self):
+        rows = [(k * 1e-6, 1.0 + 0.01 * k) for k in range(100)]
+        with self.assertRaises(measure.BadInput):
+            measure.settle_time(rows, 0.0)
+
+
 class CommandLine(unittest.TestCase):
     """The command exits 1 on a bad file and prints no figure."""
 
@@ -205,8 +266,15 @@ class CommandLine(unittest.TestCase):
         for command, name in (("pm", "loop_garbled.txt"), ("pm", "loop_short_row.txt"),
                               ("pm", "loop_freq_mismatch.txt"), ("pm", "empty.txt"),
                               ("pm", "no_such_file.txt"), ("trim", "trim_missing_1meg.txt"),
-                              ("reading", "reading_garbled.txt"), ("trim", "empty.txt")):
-            done = self.run_measure(command, os.path.join(cases, name))
+                              ("reading", "reading_garbled.txt"), ("trim", "empty.txt"),
+                              ("startup", "wave_garbled.txt"), ("settle", "wave_garbled.txt"),
+                              ("settle", "wave_time_falls.txt")):
+            if command == "startup":
+                done = self.run_measure(command, "0", "0.6", os.path.join(cases, name))
+            elif command == "settle":
+                done = self.run_measure(command, "0", os.path.join(cases, name))
+            else:
+                done = self.run_measure(command, os.path.join(cases, name))
             self.assertEqual(done.returncode, 1, f"{command} {name}")
             self.assertNotIn(" = ", done.stdout, f"{command} {name}")
 
@@ -232,6 +300,20 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertIn("err_100k_pct = 0.20000", done.stdout)
         self.assertIn("err_max_pct = 0.20000", done.stdout)
+
+    def test_the_slowest_start_up_is_taken_in_either_order(self):
+        quick = square_wave([1e-6 + 5e-6 * k for k in range(8)], 40e-6)
+        slow = square_wave([0.0, 15e-6] + [15e-6 + 5e-6 * k for k in range(1, 7)], 50e-6)
+        with tempfile.TemporaryDirectory() as folder:
+            names = []
+            for label, rows in (("quick", quick), ("slow", slow)):
+                names.append(os.path.join(folder, label + ".txt"))
+                with open(names[-1], "w") as out:
+                    out.writelines(f"{t:.9e} {v:.6e}\n" for t, v in rows)
+            outputs = [self.run_measure("startup", "0", "0.6", *order) for order in (names, names[::-1])]
+        for done in outputs:
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertAlmostEqual(float(done.stdout.split("t_start_us = ")[1].split()[0]), 20.0, delta=0.02)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,27 @@
+channel_change: SEL from 1 kOhm to 1 MOhm, settling of the mirror's output before the counter's wait ends
+* The whole channel as transistors (fixture.inc), IN0 (1 kOhm) selected from DC, then at 5 us the
+* logic switches SEL to 11 (IN3, 1 MOhm) with 2 ns edges through about 1 kOhm. The mux breaks
+* before it makes, the V2I pulls the new pad to VREF, and the mirror's gate node, tens of pF at
+* 20 nA a unit, follows. The figure is the drain current of the source output unit's mirror
+* device (ISRC, I/10): measure.py settle prints t_settle_us, the time from the switch until it
+* stays within 1 % of its final value (the mean of the record's last tenth); the counter waits
+* 500 us after a change. The run is 700 us long.
+.include $ROOT/benches/fixture.inc
+.include $ROOT/cir/channel.sp
+VDDS vdd_s 0 {vdd}
+RVDD vdd_s vdd 0.5
+VDDDS vddd_s 0 {vddd}
+RVDDD vddd_s vddd 0.5
+VENS en_s 0 {vddd}
+REN en_s en 1k
+VS0S sel0_s 0 PWL(0 0 5u 0 5.002u {vddd})
+RSEL0 sel0_s sel0 1k
+VS1S sel1_s 0 PWL(0 0 5u 0 5.002u {vddd})
+RSEL1 sel1_s sel1 1k
+.save @n.xch.xmir.xos.xm.nsg13_hv_pmos[ids]
+.control
+tran 0.2u 700u 0 0.2u
+let isrc = abs(@n.xch.xmir.xos.xm.nsg13_hv_pmos[ids])
+wrdata isrc.txt isrc
+.endc
+.end

@@ -1,0 +1,25 @@
+idd: VDD current at 100 kOhm, averaged over whole periods of a transient
+* The whole channel as transistors (fixture.inc), IN2 (100 kOhm) selected from DC, started from a
+* settled state (the operating point with the ramp just above VL, the summing node at VCM and the
+* latch reset). The current out of the VDD source is averaged from the first to the third rising
+* edge of OSC_D: two whole periods, so each reversal's charge counts once. The sensor current
+* itself (VREF/R = 2 uA) is drawn from VDD and counts. idd_ma also prints the VDDD current.
+.param s1=1 s0=0
+.include $ROOT/benches/drive.inc
+.include $ROOT/benches/fixture.inc
+.include $ROOT/cir/channel.sp
+.ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
+.save v(osc_d) v(half) i(vdds) i(vddds)
+.control
+* 3.2 periods of alpha R = 50 us at 100 kOhm: the partial period and two whole ones
+tran 0.4u 160u 0 0.4u
+let th = v(half)[0]
+meas tran ta when v(osc_d)=$&th rise=1
+meas tran tb when v(osc_d)=$&th rise=3
+meas tran ivdd avg i(vdds) from=$&ta to=$&tb
+meas tran ivddd avg i(vddds) from=$&ta to=$&tb
+let idd_ma = -1000 * ivdd
+let iddd_ua = -1e6 * ivddd
+print idd_ma iddd_ua
+.endc
+.end

@@ -1,0 +1,30 @@
+supply: period at 100 kOhm over a 2.7 to 3.6 V supply
+* The whole channel as transistors (fixture.inc), IN2 (100 kOhm) selected from DC, at the
+* corner's process and temperature. For each supply the channel starts from a settled state (the
+* operating point with the ramp just above VL, the summing node at VCM and the latch reset) and
+* the mean of two whole periods after the first rising edge of OSC_D is taken. measure.py spread
+* prints dt_pct: the largest period less the smallest, in % of the period at 3.3 V.
+.param s1=1 s0=0
+.include $ROOT/benches/drive.inc
+.include $ROOT/benches/fixture.inc
+.include $ROOT/cir/channel.sp
+.ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
+.save v(osc_d) v(half)
+.control
+shell rm -f periods.txt
+foreach v 2.7 3.3 3.6
+  alterparam vdd = $v
+  reset
+  * 3.2 periods of alpha R = 50 us at 100 kOhm: the partial period and two whole ones
+  tran 0.4u 160u 0 0.4u
+  let th = v(half)[0]
+  meas tran ta when v(osc_d)=$&th rise=1
+  meas tran tb when v(osc_d)=$&th rise=3
+  let per = (tb - ta) / 2
+  echo "v$v $&per" >> periods.txt
+  if $v = 3.3
+    echo "ref $&per" >> periods.txt
+  end
+end
+.endc
+.end
