@@ -11,8 +11,8 @@
 //   start     begins a conversion when sampled high while not busy. A level or a pulse: start must
 //             be seen low between two conversions, so a level held high gives one conversion
 //             (out of reset it counts as seen low)
-//   gate      gate time, held while busy: 00 = 25 us (250 CLK, for benches), 01 = 2.5 ms,
-//             10 = 25 ms, 11 = 250 ms
+//   gate      gate time and settling wait, held while busy: 00 = 25 us (250 CLK) after a 100 us
+//             wait, for benches; 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after a 0.5 ms wait
 //   en        channel enable, synchronous to clk; en low while busy ends the conversion at once
 //             with status no_osc
 //   sel_req   requested channel; taken into sel only while not busy
@@ -29,9 +29,13 @@
 //   1. osc passes a two-flop synchroniser; a rising edge is the synchronised osc going 0 -> 1 (a
 //      third flop holds the previous value). Every edge is seen the same 2..3 CLK late, so the
 //      delay drops out of n_clk; each level must last >= 1.5 CLK to be caught (design review R9).
-//   2. Any change of sel and any rise of en (re)start a settling wait of 5000 CLK (0.5 ms), during
-//      which the mux, the V2I and the mirror settle after a channel change (design review R5);
-//      while en is low the wait is held at its start. A conversion waits until it has run out.
+//   2. Any change of sel and any rise of en (re)start a settling wait, during which the mux, the
+//      V2I and the mirror settle after a channel change (design review R5); while en is low the
+//      wait is held at its start. Its length comes from the gate code held at start, the way the
+//      25 us gate stands beside the long gates (design review R14): 1000 CLK (100 us) with gate
+//      code 00, for benches; 5000 CLK (0.5 ms) with the others. It counts from the last change of
+//      sel or rise of en, so a start after that long begins at once; otherwise the conversion
+//      waits until it has run out.
 //   3. The first period is dropped: the first rising edge after the wait only arms, and counting
 //      starts at the next one, the end of a whole period begun after the wait.
 //   4. From that edge n_clk counts CLK and n_per counts rising edges; the conversion ends at the
@@ -61,7 +65,8 @@ module jujora_counter (
     output logic [1:0]  status
 );
 
-  localparam logic [12:0] SETTLE_CLK = 13'd5000;    // 0.5 ms settling wait
+  localparam logic [12:0] SETTLE_CLK = 13'd5000;      // 0.5 ms settling wait (gates 01, 10, 11)
+  localparam logic [12:0] SETTLE_BENCH_CLK = 13'd1000; // 100 us settling wait (gate 00)
   localparam logic [14:0] WATCHDOG_CLK = 15'd20000; // 2 ms without a rising edge
   localparam logic [2:0]  MIN_PERIOD_CLK = 3'd4;    // shorter counted periods are over_range
   localparam logic [19:0] N_PER_MAX = '1;
@@ -91,10 +96,13 @@ module jujora_counter (
       default: gate_clk = 24'd2_500_000;
     endcase
 
+  // settling wait in CLK, from the same code
+  wire [12:0] settle_clk = (gate_q == 2'b00) ? SETTLE_BENCH_CLK : SETTLE_CLK;
+
   // --- control --------------------------------------------------------------------------------
   logic        en_prev;       // en one CLK ago, for its rise
   logic        start_armed;   // start has been seen low since the last conversion began
-  logic [12:0] settle;        // CLK left of the settling wait
+  logic [12:0] settled;       // CLK since the last change of sel or rise of en, saturating
   logic [14:0] watchdog;      // CLK since the last rising edge (or the start)
   logic [23:0] t_clk;         // CLK since the first counted edge, saturating
   logic [2:0]  period;        // CLK since the last counted edge, saturating at 4
@@ -135,7 +143,7 @@ module jujora_counter (
       gate_q      <= 2'b00;
       en_prev     <= 1'b0;
       start_armed <= 1'b1;
-      settle      <= SETTLE_CLK;
+      settled     <= '0;
       watchdog    <= '0;
       t_clk       <= '0;
       period      <= '0;
@@ -147,8 +155,8 @@ module jujora_counter (
 
       // held channel select and the settling wait
       if (sel_change) sel <= sel_req;
-      if (!en || sel_change || (en && !en_prev)) settle <= SETTLE_CLK;
-      else if (settle != 0)                      settle <= settle - 1'b1;
+      if (!en || sel_change || (en && !en_prev)) settled <= '0;
+      else if (settled < SETTLE_CLK)             settled <= settled + 1'b1;
 
       // watchdog: CLK since the last rising edge while busy
       if (!busy || rise) watchdog <= '0;
@@ -177,7 +185,7 @@ module jujora_counter (
         end
       end else begin
         case (state)
-          WAIT:  if (settle == 0) state <= ARM;
+          WAIT:  if (settled >= settle_clk) state <= ARM;
           ARM:   if (rise) state <= FIRST;               // arms: the dropped period begins
           FIRST: if (rise) begin                         // first counted edge
                    state  <= COUNT;

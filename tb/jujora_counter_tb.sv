@@ -2,9 +2,11 @@
 //
 // CLK is 10 MHz; OSC_D is a square wave of a known period, started off the CLK grid so that no
 // edge of it meets a CLK edge. Cases: known periods (5 us, 0.5 us, 4.3217 us, 450 ns) on the 25 us
-// and 2.5 ms gates, n_clk within 1 CLK of n_per x period; OSC stuck low and stuck high; OSC
-// stopping mid-gate; OSC at CLK/2.5; EN dropped for 1 ms during a 2.5 ms gate; SEL requested while
-// busy; a start held high; counts saturating; reset with every input unknown.
+// and 2.5 ms gates, n_clk within 1 CLK of n_per x period; the settling wait after a channel
+// change or a rise of EN, 100 us with gate code 00 and 0.5 ms with the others, taken from the code
+// held at start and counted from the change; OSC stuck low and stuck high; OSC stopping mid-gate;
+// OSC at CLK/2.5; EN dropped for 1 ms during a 2.5 ms gate (no_osc, never a reading); SEL
+// requested while busy; a start held high; counts saturating; reset with every input unknown.
 // Prints one line for each failed check (`FAIL <case>: ...`), then `reset_x = N` (output bits
 // that were X or Z after reset) and `failures = N` (failed checks).
 
@@ -13,7 +15,8 @@
 module jujora_counter_tb;
 
   localparam real TCLK = 100.0;         // ns
-  localparam int SETTLE = 5000;         // CLK
+  localparam int SETTLE = 5000;         // CLK, the wait with gate codes 01, 10, 11
+  localparam int SETTLE_BENCH = 1000;   // CLK, the wait with gate code 00
   localparam int WATCHDOG = 20000;      // CLK
   localparam int GATE_25US = 250, GATE_2M5 = 25000;
 
@@ -121,6 +124,19 @@ module jujora_counter_tb;
           $sformatf("ended after %0d CLK, not at the 2 ms watchdog", t1 - t0));
   endtask
 
+  // a conversion started after a change (of sel, or a rise of en) at CLK t_change, with OSC at
+  // 5 us (50 CLK): done no sooner than the wait, the dropped period and the gate, and no later
+  // than the wait, up to three periods (arming, the dropped one, the closing edge) and the gate
+  task automatic check_wait(input string name, input longint t_change, input longint t1,
+                            input int wait_clk, input int gate_clk);
+    check(t1 - t_change >= wait_clk + 50 + gate_clk, name,
+          $sformatf("done %0d CLK after the change, before the %0d CLK wait ran out",
+                    t1 - t_change, wait_clk));
+    check(t1 - t_change <= wait_clk + 3 * 50 + gate_clk + 10, name,
+          $sformatf("done %0d CLK after the change, later than a %0d CLK wait allows",
+                    t1 - t_change, wait_clk));
+  endtask
+
   // the selected channel never moves while busy
   logic [1:0] sel_at_start;
   int sel_moved = 0;
@@ -172,8 +188,9 @@ module jujora_counter_tb;
     convert_known("osc_5us_gate_2m5", 5000.0, 2'b01, GATE_2M5);
     convert_known("osc_0u5_gate_2m5", 500.0, 2'b01, GATE_2M5);
 
-    // --- the first conversion after a channel change waits 0.5 ms and drops a period ------------
-    name = "settling_wait";
+    // --- the first conversion after a channel change waits and drops a period --------------------
+    // gate code 00: 100 us from the change
+    name = "settling_wait_gate_25us";
     osc_mode = 0;
     osc_period_ns = 5000.0;
     @(negedge clk);
@@ -183,9 +200,41 @@ module jujora_counter_tb;
     check(sel === 2'b10, name, "sel did not follow sel_req while idle");
     pulse_start(2'b00, t0);
     wait_done(name, SETTLE + 2 * GATE_25US + 300, t1);
-    // the wait, then up to two periods (arming and the dropped one), then the gate
-    check(t1 - t_sel >= SETTLE + 50 + GATE_25US, name,
-          $sformatf("done %0d CLK after the channel change, before the wait ran out", t1 - t_sel));
+    check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+
+    // gate code 01: 0.5 ms from the change
+    name = "settling_wait_gate_2m5";
+    @(negedge clk);
+    sel_req = 2'b01;
+    t_sel = clk_count;
+    clocks(2);
+    pulse_start(2'b01, t0);
+    wait_done(name, SETTLE + GATE_2M5 + 300, t1);
+    check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+
+    // the wait counts from the change, not from the start: started 200 us after the change, gate
+    // code 00 begins at once, gate code 01 still waits out 0.5 ms from the change
+    name = "settling_wait_from_change_00";
+    @(negedge clk);
+    sel_req = 2'b11;
+    t_sel = clk_count;
+    clocks(2000);
+    pulse_start(2'b00, t0);
+    wait_done(name, SETTLE + GATE_25US + 300, t1);
+    check(t1 - t0 <= 3 * 50 + GATE_25US + 10, name,
+          $sformatf("done %0d CLK after start: waited though 200 us had passed", t1 - t0));
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+
+    name = "settling_wait_from_change_01";
+    @(negedge clk);
+    sel_req = 2'b10;
+    t_sel = clk_count;
+    clocks(2000);
+    pulse_start(2'b01, t0);
+    wait_done(name, SETTLE + GATE_2M5 + 300, t1);
+    check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
     check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
 
     // --- OSC stuck and stopping -------------------------------------------------------------------
@@ -232,11 +281,29 @@ module jujora_counter_tb;
     en = 1'b1;
     t_en = clk_count;
     check(done === 1'b1 && status === 2'b01, name, "done or no_osc did not hold while EN was low");
-    // EN back: the next conversion waits 0.5 ms from the rise of EN
+    // EN back: the next conversion waits from the rise of EN, 100 us with gate code 00
     pulse_start(2'b00, t0);
     wait_done(name, SETTLE + GATE_25US + 300, t1);
-    check(t1 - t_en >= SETTLE + 50 + GATE_25US, name,
-          $sformatf("done %0d CLK after EN rose, before the wait ran out", t1 - t_en));
+    check_wait(name, t_en, t1, SETTLE_BENCH, GATE_25US);
+    check(status === 2'b00, name, $sformatf("after EN back: status %b, expected ok", status));
+
+    // EN dropped again for 1 ms during a 2.5 ms gate, then back: with gate code 01 the next
+    // conversion waits 0.5 ms from the rise of EN
+    name = "en_dropped_1ms_gate_2m5";
+    pulse_start(2'b01, t0);
+    clocks(5000);
+    en = 1'b0;
+    t_en = clk_count;
+    clocks(1);
+    wait_done(name, 5, t1);
+    check(status === 2'b01, name, $sformatf("status %b, expected no_osc", status));
+    clocks(10000 - (t1 - t_en) - 1);
+    check(done === 1'b1 && status === 2'b01, name, "done or no_osc did not hold while EN was low");
+    en = 1'b1;
+    t_en = clk_count;
+    pulse_start(2'b01, t0);
+    wait_done(name, SETTLE + GATE_2M5 + 300, t1);
+    check_wait(name, t_en, t1, SETTLE, GATE_2M5);
     check(status === 2'b00, name, $sformatf("after EN back: status %b, expected ok", status));
 
     // --- SEL requested while busy: held until done, then the wait restarts -------------------------
@@ -255,8 +322,7 @@ module jujora_counter_tb;
     check(sel === 2'b11, name, "sel did not take the request after done");
     pulse_start(2'b00, t0);
     wait_done(name, SETTLE + GATE_25US + 300, t1);
-    check(t1 - t_sel >= SETTLE + 50 + GATE_25US, name,
-          $sformatf("done %0d CLK after sel moved, before the wait ran out", t1 - t_sel));
+    check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
 
     // --- start held high gives one conversion ------------------------------------------------------
     name = "start_level";
