@@ -13,7 +13,7 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl convert test test-measure test-rtl signoff clean
+.PHONY: all rtl convert test test-measure test-rtl logic-bench signoff clean
 
 all: rtl
 
@@ -38,6 +38,15 @@ build/rtl/jujora_counter_tb.vvp: rtl/jujora_counter.sv tb/jujora_counter_tb.sv
 test-rtl: build/rtl/jujora_counter_tb.vvp
 	$(VVP) -n $< | tee build/rtl/jujora_counter_tb.log
 	grep -q '^failures = ' build/rtl/jujora_counter_tb.log
+
+# The `logic` command bench of the sign-off: the counter's self-checking bench and reset test in
+# Icarus; prints only its figures (failures, reset_x) on stdout, each failed check on stderr, and
+# fails when the bench did not run to its end.
+logic-bench: build/rtl/jujora_counter_tb.vvp
+	$(VVP) -n $< > build/rtl/logic_bench.log
+	grep '^FAIL ' build/rtl/logic_bench.log >&2 || true
+	grep -E '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log
+	test $$(grep -cE '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log) -eq 2
 
 signoff: rtl
 	set -e; for config in $(CONFIGS); do signoff run $$config; done; cat signoff/pending

@@ -46,25 +46,7 @@ VHALF half 0 {vddd/2}
 * 0.5 us to EN, 100 us wait, up to two periods to arm and drop, 25 us gate, the closing period
 tran 2n 150u
 let hd = v(half)[0]
-meas tran t_done when v(cnt_done)=$&hd rise=1
-let t_read = t_done + 50n
-let n_per = 0
-let n_clk = 0
-let w = 1
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19
-  meas tran vb find v(cnt_np$b) at=$&t_read
-  let n_per = n_per + w * (vb gt hd)
-  let w = 2 * w
-end
-let w = 1
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
-  meas tran vb find v(cnt_nc$b) at=$&t_read
-  let n_clk = n_clk + w * (vb gt hd)
-  let w = 2 * w
-end
-meas tran vs1 find v(cnt_status1) at=$&t_read
-meas tran vs0 find v(cnt_status0) at=$&t_read
-let status = 2 * (vs1 gt hd) + (vs0 gt hd)
+.include $ROOT/benches/read_counts.inc
 * in ns: the CLK period, 100, and the source's period (tosc), 5000
 let period_err_pct = 100 * (n_clk * 100 - n_per * 5000) / (n_per * 5000)
 print n_per n_clk period_err_pct status

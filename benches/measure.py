@@ -250,9 +250,11 @@ def main(argv):
         print(f"{argv[3]} = {spread(values, given['ref']):.5f}")
     elif command == "reading":
         given = named(path)
-        for name in ("n_per", "n_clk", "r_ohm"):
+        for name in ("n_per", "n_clk", "r_ohm", "status"):
             if name not in given:
                 raise BadInput(f"{path}: no {name} line")
+        if given["status"] != 0:
+            raise BadInput(f"{path}: the conversion ended with status {given['status']:g}, not ok")
         r_read, err = reading(given["n_per"], given["n_clk"], given["r_ohm"])
         print(f"r_read_ohm = {r_read:.2f}\nr_err_pct = {err:.5f}")
     elif command == "startup":

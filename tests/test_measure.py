@@ -267,6 +267,7 @@ class CommandLine(unittest.TestCase):
                               ("pm", "loop_freq_mismatch.txt"), ("pm", "empty.txt"),
                               ("pm", "no_such_file.txt"), ("trim", "trim_missing_1meg.txt"),
                               ("reading", "reading_garbled.txt"), ("trim", "empty.txt"),
+                              ("reading", "reading_no_osc.txt"), ("reading", "reading_no_status.txt"),
                               ("startup", "wave_garbled.txt"), ("settle", "wave_garbled.txt"),
                               ("settle", "wave_time_falls.txt")):
             if command == "startup":
@@ -289,6 +290,15 @@ class CommandLine(unittest.TestCase):
         want, _ = exact_pm(1e4, [10.0, 1e5])
         pm = float(done.stdout.split("pm_deg = ")[1].split()[0])
         self.assertAlmostEqual(pm, want, delta=0.2)
+
+    def test_a_good_reading_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "counts.txt")
+            with open(path, "w") as out:
+                out.write("n_per 6\nn_clk 303\nstatus 0\nr_ohm 10000\n")
+            done = self.run_measure("reading", path)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("r_err_pct = 1.00000", done.stdout)
 
     def test_a_good_trim_file(self):
         with tempfile.TemporaryDirectory() as folder:
