@@ -10,8 +10,11 @@ channel_change: SEL from 1 kOhm to 1 MOhm, settling of the mirror's output befor
 .include $ROOT/cir/channel.sp
 VDDS vdd_s 0 {vdd}
 RVDD vdd_s vdd 0.5
+* on-chip decoupling of the analog supply (an estimate)
+CVDD vdd 0 100p
 VDDDS vddd_s 0 {vddd}
 RVDDD vddd_s vddd 0.5
+CVDDD vddd 0 100p
 VENS en_s 0 {vddd}
 REN en_s en 1k
 VS0S sel0_s 0 PWL(0 0 5u 0 5.002u {vddd})

@@ -36,6 +36,7 @@ VG1S gate1_s 0 0
 RG1 gate1_s gate1 1k
 VG0S gate0_s 0 0
 RG0 gate0_s gate0 1k
+.include $ROOT/benches/clock_analog.inc
 .include $ROOT/benches/counter.inc
 * the counter's held select drives the channel's select inputs: here a pin each (2 fF)
 CSEL1 sel1 0 2f
@@ -44,7 +45,7 @@ VHALF half 0 {vddd/2}
 .save v(half) v(osc_d)
 .control
 * 0.5 us to EN, 100 us wait, up to two periods to arm and drop, 25 us gate, the closing period
-tran 2n 150u
+tran 2n 100u
 let hd = v(half)[0]
 .include $ROOT/benches/read_counts.inc
 * in ns: the CLK period, 100, and the source's period (tosc), 5000

@@ -10,33 +10,26 @@
 *   start              a conversion begins when start is seen high while not busy (a level held
 *                      high gives one conversion; raise en first, since en low while busy ends it)
 *   sel_req1 sel_req0  requested channel, taken into sel only while not busy
-*   gate1 gate0        gate code, 00 = 25 us after a 100 us settling wait (benches)
+*   gate1 gate0        gate code, 00 = 25 us after a 50 us settling wait (benches)
+* and the counter's 10 MHz clock as the digital node c_clk: from an analog CLK node through an
+* adc_bridge (benches/clock_analog.inc, a logic driver's output with 2 ns edges), or as the
+* digital clock of benches/clock_digital.inc.
 * Nodes this file drives:
 *   sel1 sel0          the counter's held select at VDDD level, each through 1 kOhm (to the channel)
 *   cnt_done cnt_busy  VDDD-level flags
 *   cnt_status1 cnt_status0            status: 00 ok, 01 no_osc, 10 over_range, 11 overflow
 *   cnt_np19 .. cnt_np0                n_per, 0 or VDDD a bit (held from done to the next start)
 *   cnt_nc23 .. cnt_nc0                n_clk, the same
-*   cnt_clk            the 10 MHz reference clock at the counter's input
 * and saves these with .save (a deck adds its own .save lines for what else it reads), so that
 * .control can read them: once cnt_done is high, each count is the sum of its bits (v > VDDD/2)
-* times 2^k, as benches/cosim.sp does it:
-*     meas tran t_done when v(cnt_done)=$&hd rise=1        (hd = VDDD/2, read from a node)
-*     let t_read = t_done + 50n
-*     foreach b 0 1 ... 19
-*       meas tran vb find v(cnt_np$b) at=$&t_read
-*       let n_per = n_per + w * (vb gt hd)                  (w = 2^b)
-* Inside: CLK, 10 MHz at VDDD from a logic driver's output (1 kOhm, 2 ns edges), first edge at
-* 50 ns; a power-on reset rst_n, low until 100 ns. Every bridge that feeds the counter has
+* times 2^k, as benches/read_counts.inc does it inside a deck's .control.
+* Inside: a power-on reset rst_n, low until 100 ns. Every bridge that feeds the counter has
 * in_low = in_high = VDDD/2, so that no edge passes through X (Icarus would count it twice); the
 * output bridges give 2 ns edges. In the d_cosim port lists the first node is the most significant
 * bit and the ports follow the module's order: inputs clk rst_n start gate[1:0] en sel_req[1:0]
 * osc; outputs sel[1:0] n_per[19:0] n_clk[23:0] done busy status[1:0].
 
-* --- reference clock and power-on reset
-VCNTCLK cnt_clk_s 0 PULSE(0 {vddd} 50n 2n 2n 48n 100n)
-RCNTCLK cnt_clk_s cnt_clk 1k
-CCNTCLK cnt_clk 0 2f
+* --- power-on reset
 VCNTRST cnt_rst_n 0 PWL(0 0 100n 0 102n {vddd})
 * --- input pins (pin and wire)
 CCNTEN en 0 2f
@@ -47,8 +40,8 @@ CCNTR0 sel_req0 0 2f
 CCNTG1 gate1 0 2f
 CCNTG0 gate0 0 2f
 * --- into the logic
-ACNTIN [cnt_clk cnt_rst_n start gate1 gate0 en sel_req1 sel_req0 osc_d]
-+ [c_clk c_rst_n c_start c_g1 c_g0 c_en c_r1 c_r0 c_osc] cnt_adc
+ACNTIN [cnt_rst_n start gate1 gate0 en sel_req1 sel_req0 osc_d]
++ [c_rst_n c_start c_g1 c_g0 c_en c_r1 c_r0 c_osc] cnt_adc
 .model cnt_adc adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=0.1n fall_delay=0.1n)
 * --- the counter
 ACNT [c_clk c_rst_n c_start c_g1 c_g0 c_en c_r1 c_r0 c_osc]

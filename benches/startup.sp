@@ -9,8 +9,11 @@ startup: from the end of the supply ramp to a period within 1 % of its final val
 .param t_ramp0=0 g0=0
 VDDS vdd_s 0 PWL(0 0 {t_ramp0} 0 50u {vdd})
 RVDD vdd_s vdd 0.5
+* on-chip decoupling of the analog supply (an estimate)
+CVDD vdd 0 100p
 VDDDS vddd_s 0 PWL(0 0 {t_ramp0} 0 50u {vddd})
 RVDDD vddd_s vddd 0.5
+CVDDD vddd 0 100p
 * EN and SEL from logic outputs on the VDDD supply (about 1 kOhm on): EN high, SEL = 01
 REN vddd en 1k
 RSEL0 vddd sel0 1k

@@ -4,15 +4,18 @@ top: the whole channel converts the 10 kOhm sensor, the counter acting through d
 * VCM through 1 kOhm with 1 nF) and the counter (counter.inc, rtl/jujora_counter.sv in Icarus).
 * The supplies are up from the start; the microcontroller's logic (1 kOhm, 2 ns edges at VDDD)
 * requests channel 01 (IN1, 10 kOhm), raises EN at 1 us and start at 2 us with the bench gate
-* code 00. The counter holds SEL and drives the mux, waits 100 us after the last SEL change or EN
+* code 00. The counter holds SEL and drives the mux, waits 50 us after the last SEL change or EN
 * rise, drops one period and counts CLK over whole OSC periods through the 25 us gate. The counts
 * come out of the simulation; measure.py reading prints r_err_pct, the resistance read as
 * n_clk x 100 ns / (n_per x 0.5 ns/Ohm) against 10 kOhm, untrimmed, and fails on a status other
 * than ok.
 VDDS vdd_s 0 {vdd}
 RVDD vdd_s vdd 0.5
+* on-chip decoupling of the analog supply (an estimate)
+CVDD vdd 0 100p
 VDDDS vddd_s 0 {vddd}
 RVDDD vddd_s vddd 0.5
+CVDDD vddd 0 100p
 VENS en_s 0 PWL(0 0 1u 0 1.002u {vddd})
 REN en_s en 1k
 VSTS start_s 0 PWL(0 0 2u 0 2.002u {vddd})
@@ -27,10 +30,11 @@ VG0S gate0_s 0 0
 RG0 gate0_s gate0 1k
 .include $ROOT/benches/fixture.inc
 .include $ROOT/cir/channel.sp
+.include $ROOT/benches/clock_digital.inc
 .include $ROOT/benches/counter.inc
 .save v(half) v(osc_d)
 .control
-tran 20n 160u 0 20n
+tran 20n 110u 0 20n
 let hd = v(half)[0]
 .include $ROOT/benches/read_counts.inc
 print n_per n_clk status

@@ -15,8 +15,13 @@
 * bias branches 20 uA, IB itself 5 uA: about 205 uA (budget 250 uA).
 * Compensation: the loop sees the comparators' gates and the summing node through Cint at OUT,
 * a few hundred fF, which would put the crossover above 1 GHz, beyond the folding poles;
-* CL = 1.35 pF of cap_cmim at OUT holds the crossover near 80 MHz (GBW >= 40 MHz) and the folding
-* poles (gm of the NMOS cascodes over the folding node, several hundred MHz) well beyond it.
+* CL = 1.35 pF of cap_cmim at OUT holds the loop's crossover near 33 MHz (OTA GBW 40 MHz, PM 64 deg
+* at tt in the integ_loop bench) with the folding poles (gm of the NMOS cascodes over the folding
+* node, several hundred MHz) well beyond it.
+* Gm sets the summing node's step at each reversal, 4 Cint / Gm of the period (design review R21):
+* with the pair at W/L 40 it was 0.24 mS and the step about 190 ns at 10 kOhm; at W/L 400 the pair
+* sits near weak inversion and the core's period at 10 kOhm came down from +6.4 % to +4.4 % over
+* alpha R (core bench, tt, schematic).
 * Slew: 60 uA / (CL + loads) is about 35 V/us (>= 10 V/us).
 
 .subckt integ_ota INP INN OUT IB VDD VSS
@@ -34,10 +39,11 @@ XMNCN NCN NCN VSS VSS sg13_hv_nmos w=2u l=4u
 * leaves the top PMOS about 0.35 V of Vsd
 XMNCP NCP NBN VSS VSS sg13_hv_nmos w=4u l=2u
 XMPCP NCP NCP VDD VDD sg13_hv_pmos w=2u l=3u
-* --- input pair: W/L 40 at 30 uA, near weak inversion for gm (about 0.7 mS each); bulk at the
-* common source for headroom at VCM = 1.05 V and 2.7 V
-XM1 FA INP TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
-XM2 FB INN TAIL TAIL sg13_hv_pmos w=40u l=1u ng=4
+* --- input pair: W/L 400 at 30 uA, near weak inversion for gm (IC under 1.5); 400 um2 a side, its
+* gate capacitance (about 1.5 pF on SUM) is a sixth of Cint; bulk at the common source for
+* headroom at VCM = 1.05 V and 2.7 V
+XM1 FA INP TAIL TAIL sg13_hv_pmos w=400u l=1u ng=40
+XM2 FB INN TAIL TAIL sg13_hv_pmos w=400u l=1u ng=40
 * --- folding sinks, 60 uA each
 XMN3 FA NBN VSS VSS sg13_hv_nmos w=48u l=2u ng=4
 XMN4 FB NBN VSS VSS sg13_hv_nmos w=48u l=2u ng=4

@@ -11,7 +11,7 @@
 //   start     begins a conversion when sampled high while not busy. A level or a pulse: start must
 //             be seen low between two conversions, so a level held high gives one conversion
 //             (out of reset it counts as seen low)
-//   gate      gate time and settling wait, held while busy: 00 = 25 us (250 CLK) after a 100 us
+//   gate      gate time and settling wait, held while busy: 00 = 25 us (250 CLK) after a 50 us
 //             wait, for benches; 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after a 0.5 ms wait
 //   en        channel enable, synchronous to clk; en low while busy ends the conversion at once
 //             with status no_osc
@@ -32,7 +32,7 @@
 //   2. Any change of sel and any rise of en (re)start a settling wait, during which the mux, the
 //      V2I and the mirror settle after a channel change (design review R5); while en is low the
 //      wait is held at its start. Its length comes from the gate code held at start, the way the
-//      25 us gate stands beside the long gates (design review R14): 1000 CLK (100 us) with gate
+//      25 us gate stands beside the long gates (design review R14): 500 CLK (50 us) with gate
 //      code 00, for benches; 5000 CLK (0.5 ms) with the others. It counts from the last change of
 //      sel or rise of en, so a start after that long begins at once; otherwise the conversion
 //      waits until it has run out.
@@ -46,8 +46,12 @@
 //      of the gate); a count that reaches its largest value stays there and sets overflow.
 //
 // Sizes: n_per <= 5.6e5 < 2^20 and n_clk <= 2.51e6 < 2^24 at the 250 ms gate and 2.2 MHz.
+//
+// Time unit and precision 10 ns: the logic has no delays of its own, and every input is sampled
+// on a 100 ns CLK. In ngspice (d_cosim) the analog solver may step back by a few ns after the
+// logic has advanced; within one precision tick that is no reversal of the logic's time.
 
-`timescale 1ns/1ps
+`timescale 10ns/10ns
 
 module jujora_counter (
     input  logic        clk,
@@ -66,7 +70,7 @@ module jujora_counter (
 );
 
   localparam logic [12:0] SETTLE_CLK = 13'd5000;      // 0.5 ms settling wait (gates 01, 10, 11)
-  localparam logic [12:0] SETTLE_BENCH_CLK = 13'd1000; // 100 us settling wait (gate 00)
+  localparam logic [12:0] SETTLE_BENCH_CLK = 13'd500;  // 50 us settling wait (gate 00)
   localparam logic [14:0] WATCHDOG_CLK = 15'd20000; // 2 ms without a rising edge
   localparam logic [2:0]  MIN_PERIOD_CLK = 3'd4;    // shorter counted periods are over_range
   localparam logic [19:0] N_PER_MAX = '1;

@@ -3,7 +3,7 @@
 // CLK is 10 MHz; OSC_D is a square wave of a known period, started off the CLK grid so that no
 // edge of it meets a CLK edge. Cases: known periods (5 us, 0.5 us, 4.3217 us, 450 ns) on the 25 us
 // and 2.5 ms gates, n_clk within 1 CLK of n_per x period; the settling wait after a channel
-// change or a rise of EN, 100 us with gate code 00 and 0.5 ms with the others, taken from the code
+// change or a rise of EN, 50 us with gate code 00 and 0.5 ms with the others, taken from the code
 // held at start and counted from the change; OSC stuck low and stuck high; OSC stopping mid-gate;
 // OSC at CLK/2.5; EN dropped for 1 ms during a 2.5 ms gate (no_osc, never a reading); SEL
 // requested while busy; a start held high; counts saturating; reset with every input unknown.
@@ -16,7 +16,7 @@ module jujora_counter_tb;
 
   localparam real TCLK = 100.0;         // ns
   localparam int SETTLE = 5000;         // CLK, the wait with gate codes 01, 10, 11
-  localparam int SETTLE_BENCH = 1000;   // CLK, the wait with gate code 00
+  localparam int SETTLE_BENCH = 500;    // CLK, the wait with gate code 00
   localparam int WATCHDOG = 20000;      // CLK
   localparam int GATE_25US = 250, GATE_2M5 = 25000;
 
@@ -189,7 +189,7 @@ module jujora_counter_tb;
     convert_known("osc_0u5_gate_2m5", 500.0, 2'b01, GATE_2M5);
 
     // --- the first conversion after a channel change waits and drops a period --------------------
-    // gate code 00: 100 us from the change
+    // gate code 00: 50 us from the change
     name = "settling_wait_gate_25us";
     osc_mode = 0;
     osc_period_ns = 5000.0;
@@ -281,7 +281,7 @@ module jujora_counter_tb;
     en = 1'b1;
     t_en = clk_count;
     check(done === 1'b1 && status === 2'b01, name, "done or no_osc did not hold while EN was low");
-    // EN back: the next conversion waits from the rise of EN, 100 us with gate code 00
+    // EN back: the next conversion waits from the rise of EN, 50 us with gate code 00
     pulse_start(2'b00, t0);
     wait_done(name, SETTLE + GATE_25US + 300, t1);
     check_wait(name, t_en, t1, SETTLE_BENCH, GATE_25US);
