@@ -34,6 +34,10 @@ RG0 gate0_s gate0 1k
 .include $ROOT/benches/counter.inc
 .save v(half) v(osc_d)
 .control
+* ngspice's default reltol (1e-3) in place of the configuration's 1e-4: the reading is judged to
+* +-5 % and one CLK of about 260 is 0.4 %, and it halves the run (24026 time points in 2.6 minutes
+* at tt against 45875 in 4.8 with 1e-4; scratch runs of this deck)
+option reltol=1e-3
 tran 20n 110u 0 20n
 let hd = v(half)[0]
 .include $ROOT/benches/read_counts.inc

@@ -33,3 +33,84 @@ change took about 0.3 V of body effect off the PMOS cascode and lifted DRAIN at 
 I = n Ut ln(K)/RS with an NMOS pair of W/L 5, the reference sat in strong inversion and gave about
 11 uA a branch instead of 5 (scratch run, tt). Fix: W/L 40 for the pair and RS of 40 squares of
 rppd: 5.2 uA at tt, 3.9 uA at ss_cold, 6.7 uA at ff_hot (scratch run with diode loads).
+
+## V2I
+
+**The hold never let go of the pass gate (design review R15).** The bias detector's pull-down
+XMDN had its gate at VDD and sank about 10 uA against the 1 uA pull-up, so BD sat at 48..109 mV,
+HOLDH stayed high and the pass gate was held at VSS at every corner: no sensor current. Fix: XMDN's
+gate at VSS, so that only its leakage pulls BD down. The channel then holds the pad at VREF and
+oscillates (trim bench, tt: 5.318 us at 10 kOhm; v2i_hold bench for the row).
+
+**The slew boost rings (design review R17), first redesign.** A boost with full-level,
+hysteretic comparators (trip about 87 mV, release 57 mV) and a 12 uA limit set up a slow limit
+cycle when it fired: the pad lags the gate through the pass device's source pole and the
+comparators take 100..300 ns to decide, so each boost overshoots past the other comparator's trip
+(pad 0.08..0.33 V, gate 0..1.9 V every few us at 10 kOhm, scratch run of the hold bench, tt). On a
+1 MOhm to 1 kOhm change the gate jumped 2.66 V in 20 ns (the nulling resistor of 200 kOhm cut the
+output off from CC at fast times) and the sensor current peaked at 0.57..0.91 mA. The same runs
+found three faults mended in that redesign: BD floating to 1.83 V at ss_cold with the bias down
+(every current is fA at -40 C; an NMOS reset of BD while ENH is low), the hold letting go during
+the bias block's start-up overshoot (gate slammed to 3.0 V; a delay on BD), and the boost pair in
+triode over its diode loads with its wells at its source (wells at VDD). The redesign was not
+kept: the channel runs on the first cut with the R15 mend. RING_NOTE
+
+## Oscillator core
+
+**The core started with Cint charged to the supply (design review R16).** With ENH low the
+unbiased integrator let leakage lift RAMP to VDD while the sink held SUM near VSS; at EN the ramp
+was kicked to 4.06 V (tt) and 4.44 V (ff_hot, the integrator's node PB at 4.25 V with VDD at 3.6 V,
+supply peak 3.34 mA), the first period at 10 kOhm ran 281 % long and the first gap at 1 MOhm was
+2.0 ms, at the counter's watchdog (core_start bench, tt, on a copy holding the old core). Fix: a
+transmission gate shorts Cint and the latch is held reset until RUN rises, which a small copy of
+the integrator's bias current charging 0.29 pF lifts about 2 us after the bias is up. core_start:
+highest ramp 1.32..1.35 V, first period within 0.001 % of the settled one, first OSC edge at
+1 MOhm 108..151 us after EN (tt, ss_cold, ff_hot).
+
+**The integrator's Gm was a third of its design value (design review R20, R21).** The input pair
+at W/L 40 ran at IC about 15: Gm about 0.24 mS, the summing node's step 4 Cint/Gm about 190 ns of
+the period at 10 kOhm, GBW 22.6 MHz and gain 60.6 dB (integ_loop bench, tt). Fix: the pair at
+W/L 400 near weak inversion: GBW 40.5 MHz, gain 67.2 dB, PM 64 deg (integ_loop, tt) and the core's
+period at 10 kOhm +4.4 % over alpha R instead of +6.4 % (core bench, tt). The rest of the offset
+is the comparator chain (about 94 ns, design review R12) and the latch and steering delays.
+
+**The comparator's static trip moves with the corner:** +24.1 mV over VH at ss_cold, +3.7 mV at
+tt, -9.0 mV at ff_hot (comparator bench). Both thresholds move alike, so dV stays 0.5009..0.5011 V;
+the bench's DC window is +-80 mV so that it finds the trip at every corner.
+
+**The core draws 98 uA (tt) and 320 uA (ff_hot) with ENH low.** Each comparator's diode-inverter
+load holds node Y at mid-supply with no bias, so the Y load and the first inverter conduct
+(scratch operating point). Open: the comparator needs a power-down, which goes with its redesign
+(design review R12, R19).
+
+## Level shifters and counter
+
+**A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
+"ambiguous output redirect" on a bit test written `(vb > hd)`; it is written `gt`.
+
+**A floating-point quotient printed a residue of 2e-14 %** for an exact count at ss_cold and
+ff_hot; the cosim bench computes period_err_pct from the integer counts.
+
+## Simulation
+
+**The transient stopped at 1 MOhm when the latch regenerated.** As the ramp crossed VH at
+2 mV/us the upper comparator's output moved slowly and the latch's regeneration failed Newton
+with 'timestep too small' at node vdd (trim bench, tt, t = 1.46 ms). Fix: itl4 = 50 iterations a
+time point in the sign-off's ngspice options; the same 1.6 ms at 1 MOhm then ran in 38 s.
+
+**The 1 MOhm run stopped at ss_cold at node vdd** (core_start, t = 705 us): the 0.5 Ohm supply
+wiring with no capacitance is a stiff node at the comparator's slow trip. Fix: 100 pF of on-chip
+decoupling (an estimate) at VDD and VDDD in every bench that drives the supplies.
+
+**The whole channel's transient crawled with the counter's clock as an analog node.** Each CLK
+edge is a breakpoint of the whole channel's matrix: 19357 time points in 20 us against 7359 with
+the clock as a digital node (scratch runs, tt). The top bench gives the counter a digital 10 MHz
+clock (d_osc with 2 ns edges); the cosim bench keeps the analog clock through 1 kOhm, so the
+bridge from an analog clock stays tested. The counter's settling wait with the bench gate code
+is 50 us (500 CLK) beside the 0.5 ms of use (design review R14).
+
+**d_cosim reported 'time reversal in Icarus Shim VPI'** (13 times in a 110 us top run, tt): the
+analog solver stepped back 1..9 ns after the logic had advanced to a clock edge, and signoff voids a
+run with an error. The counter has no delays of its own and samples every input on a 100 ns
+clock, so its time precision is now 10 ns, within which such a step back is no reversal; no
+message since.
