@@ -8,6 +8,9 @@ channel_change: SEL from 1 kOhm to 1 MOhm, settling of the mirror's output befor
 * 500 us after a change. The run is 700 us long.
 .include $ROOT/benches/fixture.inc
 .include $ROOT/cir/channel.sp
+* the running channel on IN0 as the operating point: the ramp just above VL, the summing node at
+* VCM and the latch reset
+.ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
 VDDS vdd_s 0 {vdd}
 RVDD vdd_s vdd 0.5
 * on-chip decoupling of the analog supply (an estimate)
