@@ -7,7 +7,11 @@ v2i_drive: pass-gate slew, shorted-pad current and the boost after a channel cha
 * at 32 us back to 11. Prints i_peak_ma (the largest current in the 1 kOhm sensor after the
 * change, design review R17), t_ring_us (from the change until the pass gate stays within 1 %
 * of its value at 30..32 us), slew_up_vpus and slew_down_vpus (the gate between 20 % and 80 %
-* of its move on the two changes: 200 nA -> 200 uA and back) and slew_min_vpus.
+* of its move on the two changes: 200 nA -> 200 uA and back) and slew_min_vpus. Both moves are
+* taken between the settled gate voltages at 1 MOhm (g0, 1.5..2 us) and 1 kOhm (g1, 30..32 us):
+* after the change back to 1 MOhm the pad can fall only through R C (20 us), the gate runs on
+* below its 1 MOhm value and comes back 20..30 us later, so at 58..60 us (g2, printed for
+* information) it is not settled and is no end point for the falling move.
 * Run 2: IN0's sensor shorted (1 mOhm) and selected at 2 us; prints i_short_ma at 20 us.
 .param rs0=1k
 VDDS vdd_s 0 {vdd}
@@ -63,14 +67,14 @@ let gu20 = g0 + 0.2 * (g1 - g0)
 let gu80 = g0 + 0.8 * (g1 - g0)
 meas tran tu20 when v(xv2i.gate)=$&gu20 rise=1 from=2u
 meas tran tu80 when v(xv2i.gate)=$&gu80 rise=1 from=2u
-let gd20 = g1 - 0.2 * (g1 - g2)
-let gd80 = g1 - 0.8 * (g1 - g2)
+let gd20 = g1 - 0.2 * (g1 - g0)
+let gd80 = g1 - 0.8 * (g1 - g0)
 meas tran td20 when v(xv2i.gate)=$&gd20 fall=1 from=32u
 meas tran td80 when v(xv2i.gate)=$&gd80 fall=1 from=32u
 let i_peak_ma = 1000 * ipk
 let t_ring_us = 1e6 * (t_last - 2u)
 let slew_up_vpus = 0.6 * (g1 - g0) / (tu80 - tu20) / 1e6
-let slew_down_vpus = 0.6 * (g1 - g2) / (td80 - td20) / 1e6
+let slew_down_vpus = 0.6 * (g1 - g0) / (td80 - td20) / 1e6
 let slew_min_vpus = min(slew_up_vpus, slew_down_vpus)
 print i_peak_ma t_ring_us slew_up_vpus slew_down_vpus slew_min_vpus g0 g1 g2
 wrdata drive.txt v(xv2i.gate) isen
