@@ -24,9 +24,6 @@ RSEL1 sel1 0 1k
 .ic v(xch.xv2i.gate)={g0*vdd}
 .save v(osc_d)
 .control
-* ngspice's default reltol (1e-3) in place of the configuration's 1e-4: the figure is a time to
-* within 1 % of a period, and the run is about half as long
-option reltol=1e-3
 tran 0.1u 140u 0 0.1u uic
 wrdata start.txt v(osc_d)
 .endc
