@@ -1,10 +1,11 @@
 cosim: the counter in ngspice through d_cosim, reading a known 200 kHz OSC through lshift_dn
 * OSC: a 200 kHz square wave (5 us, 50 % duty) at VDD level from an inverter the size of
 * osc_core's output inverter, whose input comes from a 1 kOhm source with 2 ns edges; its edges
-* come about 12 ns before a CLK edge (CLK rises at 51 ns + k x 100 ns), so that none meets one. OSC goes through lshift_dn to
-* OSC_D, the counter's input (benches/counter.inc: CLK 10 MHz through 1 kOhm with 2 ns edges,
+* come about 12 ns before a CLK edge (CLK rises at 51 ns + k x 100 ns), so that none meets one.
+* OSC goes through lshift_dn to OSC_D, the counter's input (benches/counter.inc, with the clock of
+* benches/clock_analog.inc: CLK 10 MHz through 1 kOhm with 2 ns edges;
 * the counter in Icarus, the bridges). The bench drives en, start, sel_req and gate at VDDD
-* level from logic outputs (1 kOhm, 2 ns): sel_req = 01, gate = 00 (25 us after a 100 us wait),
+* level from logic outputs (1 kOhm, 2 ns): sel_req = 01, gate = 00 (25 us after a 50 us wait),
 * en high at 0.5 us, start high at 1 us and held (one conversion).
 * Once done is high the deck reads n_per and n_clk from the counter's output bits (the sum of
 * bits times 2^k) and prints n_per, n_clk, period_err_pct = (n_clk x 100 ns / n_per) against

@@ -11,9 +11,13 @@ tempco: untrimmed period at 100 kOhm from -40 to 85 C
 .ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
 .save v(osc_d) v(half)
 .control
+* trtol = 1 (ngspice's default is 7): smaller steps through each comparator trip; without it the
+* transient stopped with 'timestep too small' at a trip at ff_hot (100 kOhm and 1 MOhm); set after
+* each reset
 shell rm -f periods.txt
 foreach t -40 27 85
   reset
+  option trtol=1
   option temp = $t
   * 3.2 periods of alpha R = 50 us at 100 kOhm: the partial period and two whole ones
   tran 0.4u 160u 0 0.4u

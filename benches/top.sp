@@ -2,27 +2,29 @@ top: the whole channel converts the 10 kOhm sensor, the counter acting through d
 * The channel as transistors (fixture.inc: mux, V2I, mirror, core, bias, level shifters; sensors
 * of 1 k, 10 k, 100 k and 1 M on IN0..IN3 with 20 pF at each pad; VREF, VH, VL through 10 kOhm,
 * VCM through 1 kOhm with 1 nF) and the counter (counter.inc, rtl/jujora_counter.sv in Icarus).
-* The supplies are up from the start; the microcontroller's logic (1 kOhm, 2 ns edges at VDDD)
-* requests channel 01 (IN1, 10 kOhm), raises EN at 1 us and start at 2 us with the bench gate
-* code 00. The counter holds SEL and drives the mux, waits 50 us after the last SEL change or EN
-* rise, drops one period and counts CLK over whole OSC periods through the 25 us gate. The counts
+* The supplies ramp up from 0 V in 2 us (every node starts at 0 V, uic: the operating point of the
+* whole channel with EN low did not converge at ss_cold); the microcontroller's logic (1 kOhm, 2 ns
+* edges at VDDD) requests channel 01 (IN1, 10 kOhm), raises EN at 3 us and start at 4 us with the
+* bench gate code 00. The counter holds SEL and drives the mux, waits 50 us after the last SEL
+* change or EN rise, drops one period and counts CLK over whole OSC periods through the 25 us
+* gate; it takes a digital 10 MHz clock (benches/clock_digital.inc). The counts
 * come out of the simulation; measure.py reading prints r_err_pct, the resistance read as
 * n_clk x 100 ns / (n_per x 0.5 ns/Ohm) against 10 kOhm, untrimmed, and fails on a status other
 * than ok.
-VDDS vdd_s 0 {vdd}
+VDDS vdd_s 0 PWL(0 0 2u {vdd})
 RVDD vdd_s vdd 0.5
 * on-chip decoupling of the analog supply (an estimate)
 CVDD vdd 0 100p
-VDDDS vddd_s 0 {vddd}
+VDDDS vddd_s 0 PWL(0 0 2u {vddd})
 RVDDD vddd_s vddd 0.5
 CVDDD vddd 0 100p
-VENS en_s 0 PWL(0 0 1u 0 1.002u {vddd})
+VENS en_s 0 PWL(0 0 3u 0 3.002u {vddd})
 REN en_s en 1k
-VSTS start_s 0 PWL(0 0 2u 0 2.002u {vddd})
+VSTS start_s 0 PWL(0 0 4u 0 4.002u {vddd})
 RST start_s start 1k
 VR1S sel_req1_s 0 0
 RR1 sel_req1_s sel_req1 1k
-VR0S sel_req0_s 0 {vddd}
+VR0S sel_req0_s 0 PWL(0 0 2u {vddd})
 RR0 sel_req0_s sel_req0 1k
 VG1S gate1_s 0 0
 RG1 gate1_s gate1 1k
@@ -38,7 +40,7 @@ RG0 gate0_s gate0 1k
 * +-5 % and one CLK of about 260 is 0.4 %, and it halves the run (24026 time points in 2.6 minutes
 * at tt against 45875 in 4.8 with 1e-4; scratch runs of this deck)
 option reltol=1e-3
-tran 20n 110u 0 20n
+tran 20n 112u 0 20n uic
 let hd = v(half)[0]
 .include $ROOT/benches/read_counts.inc
 print n_per n_clk status

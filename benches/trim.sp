@@ -3,8 +3,9 @@ trim: relative error at 10 kOhm and 100 kOhm after a two-point trim at 1 kOhm an
 * the four sensors with 20 pF at their pads, references through their source impedances). For
 * each sensor the channel is selected from DC (drive.inc) and started from a settled state: the
 * operating point with the ramp held just above VL, the summing node at VCM and the latch reset
-* (.ic), so the V2I, mirror and bias are settled and the ramp rises towards VH. The first rising edge of OSC_D ends a
-* partial period; the next two rising edges end two whole periods, whose mean is T(R).
+* (.ic), so the V2I, mirror and bias are settled and the ramp rises towards VH. The first rising
+* edge of OSC_D ends a partial period; the next two rising edges end two whole periods, whose mean
+* is T(R).
 * measure.py trim fits T = a R + b through 1 k and 1 M and prints the errors at 10 k and 100 k.
 .param s1=0 s0=0
 .include $ROOT/benches/drive.inc
@@ -13,6 +14,9 @@ trim: relative error at 10 kOhm and 100 kOhm after a two-point trim at 1 kOhm an
 .ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
 .save v(osc_d) v(half)
 .control
+* trtol = 1 (ngspice's default is 7): smaller steps through each comparator trip; without it the
+* transient stopped with 'timestep too small' at a trip at ff_hot (100 kOhm and 1 MOhm); set after
+* each reset
 shell rm -f periods.txt
 * sensor on each input: IN0 1 k, IN1 10 k, IN2 100 k, IN3 1 M
 let k = 0
@@ -22,6 +26,7 @@ foreach r 1e3 1e4 1e5 1e6
   alterparam s1 = $&s1v
   alterparam s0 = $&s0v
   reset
+  option trtol=1
   * 3.2 periods of alpha R = 0.5 ns/Ohm: the partial period and two whole ones, with room for a
   * period 25 % long (Cint +10 % at the slow corner), and 1.5 us for the loop's delays (a few
   * hundred ns a period, which matter at 1 kOhm)

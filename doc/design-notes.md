@@ -52,8 +52,37 @@ output off from CC at fast times) and the sensor current peaked at 0.57..0.91 mA
 found three faults mended in that redesign: BD floating to 1.83 V at ss_cold with the bias down
 (every current is fA at -40 C; an NMOS reset of BD while ENH is low), the hold letting go during
 the bias block's start-up overshoot (gate slammed to 3.0 V; a delay on BD), and the boost pair in
-triode over its diode loads with its wells at its source (wells at VDD). The redesign was not
-kept: the channel runs on the first cut with the R15 mend. RING_NOTE
+triode over its diode loads with its wells at its source (wells at VDD). That redesign was not
+kept.
+
+**The slew boost, second redesign: proportional, with dead zones.** An auxiliary PMOS pair (8u/1u,
+4.5 uA) whose two drain currents are each set against a fixed sink; only the excess over the sink
+is mirrored into the Miller node (20x rising, 16x falling). The boost is zero inside a dead zone
+(about 12..20 mV rising, 80 mV falling) and grows smoothly beyond it: no decision delay, no
+hysteresis, no limit cycle. RZ is 10 kOhm, so a boost current steps the gate by at most 0.2 V.
+The shorted-pad detector is a separate small pair comparing SENSE with VSS (trip near
+n Ut ln 2). Figures (schematic, v2i benches, tt / ss_cold / ff_hot): pad error 0.047 / 0.028 /
+0.291 mV, PM 69.1 / 73.8 / 63.4 deg, slew 1.78 / 1.10 / 2.44 V/us (the slower way), shorted pad
+0.27 / 0.16 / 0.38 mA, peak current after a 1 MOhm to 1 kOhm change 0.198 / 0.198 / 0.199 mA.
+Failures met on the way, each in a scratch run of the v2i benches:
+- a short detector taken from the boost pair's excess current at about 125 mV of error left a
+  1 kOhm pad clamped at 74 mV (74 uA) at ss_cold, since the saturated pair's trip moves with
+  process and temperature: a separate pair against VSS;
+- while clamped, the rising boost pulled the Miller node to VSS, and on release the gate jumped
+  0.78 V in 20 ns (0.368 mA peak, ss_cold): a follower holds the node at M6's gate voltage for
+  5 uA while the clamp acts (anti-windup);
+- a dead zone of 37 mV cut the rising slew to 0.49 V/us (tt): sink at 1.13x of the balanced
+  current, 20x mirror;
+- a detector at n Ut ln 4 (about 60 mV at ss_cold) held a 1 kOhm pad clamped for 330 ns after a
+  change: width ratio 2;
+- after a boost, the falling mirror's diode node crept back to VDD on its own subthreshold
+  current and fed the Miller node a current dying as 1/t: 0.51 mV of pad error 90 us later
+  (v2i_hold, tt): a 0.25 uA pull-up on that node (0.047 mV).
+Open: the rising dead zone (12 mV at ss_cold) is close to the pair's mismatch: one of 30 samples
+ran with the boost on at rest (+4.19 mV, v2i_offset at ss_cold; sigma 0.91 mV, row met). A sink
+at 1.25x removed the outlier but cut the rising slew to 0.99 V/us and stopped the operating point
+at 1 kOhm, ss_cold. The loop crosses at 16..22 kHz, below the plan's 25..35 kHz; the phase margin
+row holds.
 
 ## Oscillator core
 
@@ -108,6 +137,15 @@ the clock as a digital node (scratch runs, tt). The top bench gives the counter 
 clock (d_osc with 2 ns edges); the cosim bench keeps the analog clock through 1 kOhm, so the
 bridge from an analog clock stays tested. The counter's settling wait with the bench gate code
 is 50 us (500 CLK) beside the 0.5 ms of use (design review R14).
+
+**The start-up transient stopped at the first trip with ngspice's default reltol.** With
+reltol = 1e-3 the startup bench failed with 'timestep too small' at node vdd as the upper
+comparator tripped for the first time (t = 67.5 us, tt); at the configuration's 1e-4 it ran
+(2.5 minutes, tt). The start-up benches keep 1e-4; the top bench, judged to +-5 %, runs at 1e-3.
+Before that, with EN held high while both supplies ramped, the transient stopped at about 27 us of
+a 50 us ramp as the level shifters' latches and every block switched on together: the start-up
+benches raise EN 1 us after the ramp, as a microcontroller enables the channel once its supplies
+are up.
 
 **d_cosim reported 'time reversal in Icarus Shim VPI'** (13 times in a 110 us top run, tt): the
 analog solver stepped back 1..9 ns after the logic had advanced to a clock edge, and signoff voids a
