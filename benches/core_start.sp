@@ -70,6 +70,9 @@ set p10 = $&period_10k_us
 * --- 1 MOhm: periods of 0.5 ms (0.55 ms with Cint at its high corner); t_4 near 1.65..1.9 ms
 alterparam r = 1meg
 reset
+* trtol = 1 (ngspice's default is 7): smaller steps through each comparator trip at 2 mV/us;
+* without it the 1 MOhm transient stopped with 'timestep too small' at a trip (tt, 379 us)
+option trtol=1
 tran 100n 2.1m
 let th = v(half)[length(v(half)) - 1]
 meas tran u1 when v(osc)=$&th rise=1 td=1u

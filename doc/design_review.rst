@@ -7,7 +7,7 @@ none, and the bench, row or test that covers it with its figure now. Severity: *
 channel does not work), *row* (a row of the specification fails), *budget* (a budget line is over,
 no row fails through it alone), *plan* (a wrong figure or formula in the plan).
 
-Figures are from the sign-off run ``signoff run signoff/jujora.toml`` of this tree (RUN_NAME),
+Figures are from the sign-off run ``signoff run signoff/jujora.toml`` of this tree (a clean clone through .ci/run, 2026-12-22),
 schematic (no block is drawn yet), given as tt / ss_cold / ff_hot where a row runs at the three
 corners. "Pending" means that the row stands in ``signoff/pending`` with that figure.
 
@@ -28,21 +28,21 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
      - ``dump_buf``, a VCM follower inside the core, holds DUMP; VCM, VH, VL and VREF see gates
        only; the top bench drives VCM through 1 kOhm with 1 nF.
      - row dump_stability (``dump_loop``, worst of sourcing and sinking 20 uA)
-     - FIG_DUMP
+     - 61.9 deg at ss_cold (73.7 / 61.9 / 75.4)
    * - R2
      - The budget counted comparator delay once and leakage at a tenth.
      - plan
      - T = alpha R + 2 (td_H + td_L) + 4 Cint / Gm; leakage referred to the input. The budget
        is the plan's; the rows judge the result.
      - row trim_error (``trim``)
-     - FIG_TRIM
+     - 0.93 / 0.82 / 1.52 % (pending at ff_hot)
    * - R3
      - A slope-independent comparator delay cannot be had.
      - plan
      - The budget bounds 4 x [td(0.2 V/us) - td(2 V/us)] <= 10 ns; the comparator bench sweeps
        four slopes.
      - project row comparator_delay_slope (``comparator``)
-     - FIG_DTD (pending: see R12)
+     - 52.9 / 57.2 / 49.0 ns (pending: see R12)
    * - R4
      - The V2I's Miller slew (0.02..0.05 V/us) eats the start-up row.
      - row
@@ -50,14 +50,14 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
        bias is up; the start-up benches start the gate low and high.
      - project row v2i_slew (``v2i_drive``); row startup and project rows startup_fast,
        startup_gate_high
-     - FIG_SLEW; FIG_START
+     - 1.78 / 1.10 / 2.44 V/us; 28.2 / 37.8 / 14.4 us (each of the three cases)
    * - R5
      - A channel change from 1 k to 1 M starves the integrator for 20..45 us.
      - row
      - Break-before-make mux; the counter waits >= 0.5 ms after any SEL or EN change, drops the
        first period and holds SEL while busy.
      - project row channel_change (``channel_change``); the logic bench's cases
-     - FIG_CC
+     - 57.3 / 58.5 / 56.6 us
    * - R6
      - The counter hung when OSC stopped; a shorted sensor drew milliamperes.
      - stops
@@ -65,39 +65,39 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
        clamp on a shorted pad.
      - rows logic_bench and logic_reset (``logic``: OSC stuck low and high, stopping mid-gate, at
        CLK/2.5); project row v2i_short (``v2i_drive``)
-     - failures 0, reset_x 0; FIG_SHORT
+     - failures 0, reset_x 0; i_short 0.27 / 0.16 / 0.38 mA
    * - R7
      - The mirror's mismatch error drifts as 1/T in weak inversion (1.7 % at 1 sigma with
        100 um2 units).
      - row
      - PMOS units 1040 um2, NMOS units 2052 um2, each a separate instance.
      - row temperature_drift_mismatch (``tempco``, 5 fixed-seed samples)
-     - FIG_TDM
+     - 0.25..0.65 % over 5 samples at tt
    * - R8
      - Comparator hysteresis adds to dV and drifts with temperature.
      - row
      - Hysteresis of about 1 mV; both comparators take the ramp on the same input.
      - project row comparator_hysteresis (``comparator``)
-     - FIG_HYST
+     - 1.10 / 0.92 / 0.93 mV
    * - R9
      - OSC could outrun the counter's synchroniser.
      - row
      - CLK fixed at 10 MHz; lshift_dn holds OSC_D's high and low times.
      - project rows lshift_dn_high, lshift_dn_low (``lshift``, 2.2 MHz)
-     - FIG_LSH
+     - high 227.5 / 227.7 / 227.4 ns, low 227.1 / 226.9 / 227.1 ns
    * - R10
      - The mirror cannot stay in one inversion regime over three decades.
      - row
      - Weak inversion at the 20 uA unit current (PMOS W/L 154, NMOS W/L 70); every copy a
        mirror device and a cascode, so each output sees Vsd = Vsg at every current.
      - project row mirror_bow (``mirror``)
-     - FIG_BOW
+     - 0.013 / 0.005 / 0.027 %
    * - R11
      - The benches as planned would not fit a 30-minute CI.
      - budget
      - A 25 us gate code for benches; trim from a settled state, two whole periods a point.
      - the CI run
-     - FIG_CI
+     - the whole sign-off in 15 minutes on 8 cores (a clean clone); no run over 5 minutes but trim and tempco (10 allowed)
    * - R12
      - The period's offset moves with the ramp: +0.81 % at 10 k after the trim, from the
        comparator chain (4 x [td(0.2) - td(2)] = 41..53 ns).
@@ -106,28 +106,28 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
        point) is to be rebuilt with stages fast against the 2 V/us ramp. The integrator's Gm
        was raised (R20).
      - project rows comparator_delay_slope, core_period; row trim_error
-     - FIG_DTD; FIG_CORE; FIG_TRIM (pending where missed)
+     - 52.9 / 57.2 / 49.0 ns; +4.37 % at tt (pending); 0.93 / 0.82 / 1.52 % (pending at ff_hot) (pending where missed)
    * - R13
      - The weak-inversion mirror stops the transient ('timestep too small') at 100 k and 1 M.
      - stops
      - rshunt = 1e12, abstol = 1e-14, chgtol = 1e-16 (and itl4 = 50, see N2) in the sign-off's
        ngspice options; rshunt's 1 pA/V counts in the leakage figure.
      - ``trim`` at 1 MOhm, ``channel_change``, ``core_start`` at 1 MOhm
-     - all run at every corner (FIG_TRIM)
+     - all run at every corner (0.93 / 0.82 / 1.52 % (pending at ff_hot))
    * - R14
      - A 0.5 ms wait at 10 k is a hundred periods: a whole-channel bench over 5 minutes.
      - budget
      - The bench gate code 00 has a 50 us settling wait beside the 0.5 ms of use; the top bench
        gives the counter a digital clock (N3) and runs at reltol 1e-3.
      - ``top`` (rows function_tt, function_all)
-     - FIG_TOPTIME
+     - function_tt +4.4 % at tt; each top run about 3 minutes
    * - R15
      - The V2I never released the pass gate: BD at 48..109 mV, no sensor current at any corner.
      - stops
      - The bias detector's pull-down has its gate at VSS (a gate-off device matched to the bias
        output's leakage); BD reset with ENH low.
      - project rows v2i_release, v2i_hold_gate (``v2i_hold``)
-     - FIG_REL
+     - pad error 0.047 / 0.028 / 0.29 mV; gate with EN low under 0.001 mV
    * - R16
      - The core started with Cint charged to the supply: ramp kicked above VDD, first period
        3..4 times long, first gap at 1 M near the 2 ms watchdog.
@@ -135,7 +135,7 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
      - Cint shorted and the latch held reset until RUN, about 2 us after the bias is up.
      - project rows core_start_ramp, core_start_period, core_start_watchdog (``core_start``,
        10 k and 1 M)
-     - FIG_CS
+     - ramp 1.32 / 1.34 / 1.31 V; first period within 0.01 %; first edge at 1 M 126 / 152 / 108 us
    * - R17
      - The V2I's slew boost rang after a channel change (gate 1.4..2.1 V p-p, sensor current up to
        1.03 mA).
@@ -143,46 +143,46 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
      - A proportional boost with dead zones, RZ 10 kOhm, a shorted-pad detector against VSS with
        anti-windup.
      - project row v2i_ring (``v2i_drive``, 1 MOhm -> 1 kOhm)
-     - FIG_RING
+     - 0.198 / 0.198 / 0.199 mA
    * - R18
      - Comparator hysteresis moves with temperature and supply, over 1.5 mV at two crossings.
      - row
      - Not fixed yet: a hysteresis set by a ratio to the pair goes with the comparator's
        redesign (R12). The crossings have not been run.
      - project row comparator_hysteresis at the three corners; ``crossings`` in pending
-     - FIG_HYST
+     - 1.10 / 0.92 / 0.93 mV
    * - R19
      - Each comparator draws 90..187 uA against a 100 uA budget.
      - budget
      - Not fixed yet: goes with R12.
      - row supply_current (``idd``)
-     - FIG_IDD
+     - 0.415 mA at tt (row limit 1 mA)
    * - R20
      - The integrator's Gm was a third of its design value; GBW 26 MHz, gain under 60 dB at
        corners.
      - row
      - Input pair at W/L 400 near weak inversion: GBW 40.5 MHz, gain 67.2 dB at tt (integ_loop).
      - row integrator_stability (``integ_loop``)
-     - FIG_INTEG
+     - PM 64.0 / 64.8 / 62.7 deg
    * - R21
      - The plan's formula left out the summing node's step 4 Cint / Gm (190 ns at 10 k).
      - plan
      - The formula carries it (``doc/design-notes.md``); Gm raised (R20).
      - project row core_period (``core``, tt)
-     - FIG_CORE
+     - +4.37 % at tt (pending)
    * - R22
      - The sink's ratio mismatch (0.65 % sigma) is over its 0.4 % line.
      - budget
      - Not fixed yet: larger NMOS units or a chopped sink pair. No mismatch run of the mirror
        bench yet.
      - rows trim_error_mismatch, temperature_drift_mismatch (5 samples)
-     - FIG_TRIMM; FIG_TDM
+     - 0.93 / 0.82 / 1.52 % (pending at ff_hot)M; 0.25..0.65 % over 5 samples at tt
    * - R23
      - function_all has little room at ss_cold (+17.4 % untrimmed).
      - row
      - The integrator's step shortened (R20); the comparator's delay goes with R12.
      - row function_all (``top``)
-     - FIG_TOP
+     - +4.4 / +15.2 / -6.3 %
    * - C1
      - A 1 ms EN drop during a 2.5 ms conversion: OSC stops and restarts inside the 2 ms
        watchdog, and a counter without EN gives a 17 kOhm reading with good status; without a
@@ -207,7 +207,7 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
      - itl4 = 50 in the sign-off's options; 100 pF of on-chip decoupling (an estimate) in every
        bench that drives the supplies.
      - ``trim``, ``core_start`` at 1 MOhm at every corner
-     - run (FIG_TRIM)
+     - run (0.93 / 0.82 / 1.52 % (pending at ff_hot))
    * - N3
      - The counter's clock as an analog node cut the whole channel's time step to its edges
        (19357 time points in 20 us against 7359); d_cosim reported time reversals.
@@ -215,11 +215,11 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
      - A digital 10 MHz clock in the top bench (the cosim bench keeps the analog clock); the
        counter's time precision is 10 ns.
      - rows function_tt (``top``), counter_cosim (``cosim``)
-     - FIG_COSIM
+     - counter_cosim 0 % at each corner; function_tt +4.4 %
    * - N4
      - The start-up transient stopped at the first comparator trip at reltol 1e-3, and with EN
        high while both supplies ramped.
      - stops
      - The start-up benches run at 1e-4 and raise EN 1 us after the ramp.
      - row startup and its two project rows
-     - FIG_START
+     - 28.2 / 37.8 / 14.4 us (each of the three cases)

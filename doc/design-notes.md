@@ -131,6 +131,10 @@ time point in the sign-off's ngspice options; the same 1.6 ms at 1 MOhm then ran
 wiring with no capacitance is a stiff node at the comparator's slow trip. Fix: 100 pF of on-chip
 decoupling (an estimate) at VDD and VDDD in every bench that drives the supplies.
 
+**The top bench's operating point did not converge at ss_cold** (whole channel with EN low;
+gmin and source stepping failed). The top bench now powers the channel up from 0 V (uic) with
+2 us supply ramps, EN at 3 us: +15.2 % at ss_cold (function_all).
+
 **The whole channel's transient crawled with the counter's clock as an analog node.** Each CLK
 edge is a breakpoint of the whole channel's matrix: 19357 time points in 20 us against 7359 with
 the clock as a digital node (scratch runs, tt). The top bench gives the counter a digital 10 MHz
@@ -146,6 +150,13 @@ Before that, with EN held high while both supplies ramped, the transient stopped
 a 50 us ramp as the level shifters' latches and every block switched on together: the start-up
 benches raise EN 1 us after the ramp, as a microcontroller enables the channel once its supplies
 are up.
+
+**Transients stopped at comparator trips at single corners** ('timestep too small' at node vdd
+or vl: trim and supply at ff_hot at 100 kOhm and 1 MOhm, tempco at ff_hot, core_start at 1 MOhm;
+first sign-off run). gmin = 1e-15 in the sign-off's options let supply and core_start through at
+ff_hot; trtol = 1 (smaller steps through each trip) in the trim, tempco and core_start benches
+let the rest through, at about 1.8 times the time points (scratch runs of a 100 kOhm trim point,
+ff_hot: 7547 against 4127 time points).
 
 **d_cosim reported 'time reversal in Icarus Shim VPI'** (13 times in a 110 us top run, tt): the
 analog solver stepped back 1..9 ns after the logic had advanced to a clock edge, and signoff voids a
