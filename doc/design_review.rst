@@ -97,7 +97,7 @@ corners. "Pending" means that the row stands in ``signoff/pending`` with that fi
      - budget
      - A 25 us gate code for benches; trim from a settled state, two whole periods a point.
      - the CI run
-     - the whole sign-off in 17 minutes on 8 cores (.ci/run on a clean clone); no run over 5 minutes but trim and tempco (10 allowed)
+     - the whole sign-off in 17 minutes on 8 cores (.ci/run on a clean clone); no run over 5 minutes (the longest 4.8, a trim sample under full load; trim and tempco may take 10)
    * - R12
      - The period's offset moves with the ramp: +0.81 % at 10 k after the trim, from the
        comparator chain (4 x [td(0.2) - td(2)] = 41..53 ns).
