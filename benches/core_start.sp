@@ -18,32 +18,10 @@ core_start: the oscillator core's first periods after EN, at 10 kOhm and at 1 MO
 * At ss_cold the 1 MOhm operating point comes from ngspice's transient op (gmin and source stepping
 * fail there); it is the start state below, RAMP = SUM near VSS (the sink on SUM) and RUN low.
 .param r=10k
-VDDS vdd_s 0 {vdd}
-RVDD vdd_s vdd 0.5
-* the supply pad's and the on-chip decoupling's capacitance (estimate): without it the 0.5 Ohm
-* node vdd alone stops ss_cold's 1 MOhm run with 'timestep too small' at a comparator trip
-CVDD vdd 0 100p
-VDDDS vddd_s 0 {vddd}
-RVDDD vddd_s vddd 0.5
 VENS enh_s 0 PWL(0 0 1u 0 1.005u {vdd})
-REN enh_s enh 1k
 * the sensor current
 IIN drain 0 {0.2/r}
-VVHS vh_s 0 1.3
-RVH vh_s vh 10k
-VVLS vl_s 0 0.8
-RVL vl_s vl 10k
-VVCMS vcm_s 0 1.05
-RVCM vcm_s vcm 1k
-CVCM vcm 0 1n
-XMIR drain isrc isnk vdd 0 mirror
-XBIAS enh ibv ibi ibh ibl ibd vdd 0 bias
-XDUT isrc isnk vcm vh vl osc ibi ibh ibl ibd enh vdd 0 osc_core
-XLD osc osc_d vddd vdd 0 lshift_dn
-* the V2I's bias output, unused here: its consumer's diode (a 10u/2u PMOS) as load
-XMPV ibv ibv vdd vdd sg13_hv_pmos w=10u l=2u
-COSCD osc_d 0 20f
-VHALF half 0 {vdd/2}
+.include $ROOT/benches/core_fixture.inc
 .save v(osc) v(xdut.ramp) i(vdds) v(half)
 .control
 * --- 10 kOhm: ENH at 1 us, periods of 5 us; t_6 near 35 us

@@ -5,17 +5,12 @@ idd: VDD current at 100 kOhm, averaged over whole periods of a transient
 * edge of OSC_D: two whole periods, so each reversal's charge counts once. The sensor current
 * itself (VREF/R = 2 uA) is drawn from VDD and counts. idd_ma also prints the VDDD current.
 .param s1=1 s0=0
-.include $ROOT/benches/drive.inc
-.include $ROOT/benches/fixture.inc
-.include $ROOT/cir/channel.sp
-.ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
+.include $ROOT/benches/settled.inc
 .save v(osc_d) v(half) i(vdds) i(vddds)
 .control
 * 3.2 periods of alpha R = 50 us at 100 kOhm: the partial period and two whole ones
 tran 0.4u 160u 0 0.4u
-let th = v(half)[0]
-meas tran ta when v(osc_d)=$&th rise=1
-meas tran tb when v(osc_d)=$&th rise=3
+.include $ROOT/benches/two_periods.inc
 meas tran ivdd avg i(vdds) from=$&ta to=$&tb
 meas tran ivddd avg i(vddds) from=$&ta to=$&tb
 let idd_ma = -1000 * ivdd

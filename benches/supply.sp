@@ -5,10 +5,7 @@ supply: period at 100 kOhm over a 2.7 to 3.6 V supply
 * the mean of two whole periods after the first rising edge of OSC_D is taken. measure.py spread
 * prints dt_pct: the largest period less the smallest, in % of the period at 3.3 V.
 .param s1=1 s0=0
-.include $ROOT/benches/drive.inc
-.include $ROOT/benches/fixture.inc
-.include $ROOT/cir/channel.sp
-.ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
+.include $ROOT/benches/settled.inc
 .save v(osc_d) v(half)
 .control
 shell rm -f periods.txt
@@ -17,10 +14,7 @@ foreach v 2.7 3.3 3.6
   reset
   * 3.2 periods of alpha R = 50 us at 100 kOhm: the partial period and two whole ones
   tran 0.4u 160u 0 0.4u
-  let th = v(half)[0]
-  meas tran ta when v(osc_d)=$&th rise=1
-  meas tran tb when v(osc_d)=$&th rise=3
-  let per = (tb - ta) / 2
+.include $ROOT/benches/two_periods.inc
   echo "v$v $&per" >> periods.txt
   if $v = 3.3
     echo "ref $&per" >> periods.txt

@@ -5,10 +5,7 @@ tempco: untrimmed period at 100 kOhm from -40 to 85 C
 * the mean of two whole periods after the first rising edge of OSC_D is taken. measure.py spread
 * prints dt_pct: the largest period less the smallest, in % of the period at 27 C.
 .param s1=1 s0=0
-.include $ROOT/benches/drive.inc
-.include $ROOT/benches/fixture.inc
-.include $ROOT/cir/channel.sp
-.ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
+.include $ROOT/benches/settled.inc
 .save v(osc_d) v(half)
 .control
 * trtol = 1 (ngspice's default is 7): smaller steps through each comparator trip; without it the
@@ -21,10 +18,7 @@ foreach t -40 27 85
   option temp = $t
   * 3.2 periods of alpha R = 50 us at 100 kOhm: the partial period and two whole ones
   tran 0.4u 160u 0 0.4u
-  let th = v(half)[0]
-  meas tran ta when v(osc_d)=$&th rise=1
-  meas tran tb when v(osc_d)=$&th rise=3
-  let per = (tb - ta) / 2
+.include $ROOT/benches/two_periods.inc
   echo "t$t $&per" >> periods.txt
   if $t = 27
     echo "ref $&per" >> periods.txt

@@ -8,10 +8,7 @@ trim: relative error at 10 kOhm and 100 kOhm after a two-point trim at 1 kOhm an
 * is T(R).
 * measure.py trim fits T = a R + b through 1 k and 1 M and prints the errors at 10 k and 100 k.
 .param s1=0 s0=0
-.include $ROOT/benches/drive.inc
-.include $ROOT/benches/fixture.inc
-.include $ROOT/cir/channel.sp
-.ic v(xch.xcore.ramp)=0.9 v(xch.xcore.sum)=1.05 v(xch.xcore.q)=0
+.include $ROOT/benches/settled.inc
 .save v(osc_d) v(half)
 .control
 * trtol = 1 (ngspice's default is 7): smaller steps through each comparator trip; without it the
@@ -33,10 +30,7 @@ foreach r 1e3 1e4 1e5 1e6
   let tstop = 3.2 * 0.5e-9 * $r + 1.5e-6
   let tmax = tstop / 400
   tran $&tmax $&tstop 0 $&tmax
-  let th = v(half)[0]
-  meas tran ta when v(osc_d)=$&th rise=1
-  meas tran tb when v(osc_d)=$&th rise=3
-  let per = (tb - ta) / 2
+.include $ROOT/benches/two_periods.inc
   echo "t$r $&per" >> periods.txt
   let k = k + 1
 end

@@ -127,6 +127,23 @@ module jujora_counter_tb;
   // a conversion started after a change (of sel, or a rise of en) at CLK t_change, with OSC at
   // 5 us (50 CLK): done no sooner than the wait, the dropped period and the gate, and no later
   // than the wait, up to three periods (arming, the dropped one, the closing edge) and the gate
+  // a channel request while idle: sel must follow it within 2 CLK; `lead` CLK after the change
+  // a conversion with gate code g starts, and must end with status ok; returns the CLK counts at
+  // the change, the start and the end
+  task automatic change_and_convert(input string name, input logic [1:0] s, input int lead,
+                                    input logic [1:0] g, output longint t_change,
+                                    output longint t0, output longint t1);
+    @(negedge clk);
+    sel_req = s;
+    t_change = clk_count;
+    clocks(2);
+    check(sel === s, name, "sel did not follow sel_req while idle");
+    clocks(lead - 2);
+    pulse_start(g, t0);
+    wait_done(name, SETTLE + (g == 2'b00 ? GATE_25US : GATE_2M5) + 300, t1);
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+  endtask
+
   task automatic check_wait(input string name, input longint t_change, input longint t1,
                             input int wait_clk, input int gate_clk);
     check(t1 - t_change >= wait_clk + 50 + gate_clk, name,
@@ -193,49 +210,24 @@ module jujora_counter_tb;
     name = "settling_wait_gate_25us";
     osc_mode = 0;
     osc_period_ns = 5000.0;
-    @(negedge clk);
-    sel_req = 2'b10;
-    t_sel = clk_count;
-    clocks(2);
-    check(sel === 2'b10, name, "sel did not follow sel_req while idle");
-    pulse_start(2'b00, t0);
-    wait_done(name, SETTLE + 2 * GATE_25US + 300, t1);
+    change_and_convert(name, 2'b10, 2, 2'b00, t_sel, t0, t1);
     check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
-    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
 
     // gate code 01: 0.5 ms from the change
     name = "settling_wait_gate_2m5";
-    @(negedge clk);
-    sel_req = 2'b01;
-    t_sel = clk_count;
-    clocks(2);
-    pulse_start(2'b01, t0);
-    wait_done(name, SETTLE + GATE_2M5 + 300, t1);
+    change_and_convert(name, 2'b01, 2, 2'b01, t_sel, t0, t1);
     check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
-    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
 
     // the wait counts from the change, not from the start: started 200 us after the change, gate
     // code 00 begins at once, gate code 01 still waits out 0.5 ms from the change
     name = "settling_wait_from_change_00";
-    @(negedge clk);
-    sel_req = 2'b11;
-    t_sel = clk_count;
-    clocks(2000);
-    pulse_start(2'b00, t0);
-    wait_done(name, SETTLE + GATE_25US + 300, t1);
+    change_and_convert(name, 2'b11, 2000, 2'b00, t_sel, t0, t1);
     check(t1 - t0 <= 3 * 50 + GATE_25US + 10, name,
           $sformatf("done %0d CLK after start: waited though 200 us had passed", t1 - t0));
-    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
 
     name = "settling_wait_from_change_01";
-    @(negedge clk);
-    sel_req = 2'b10;
-    t_sel = clk_count;
-    clocks(2000);
-    pulse_start(2'b01, t0);
-    wait_done(name, SETTLE + GATE_2M5 + 300, t1);
+    change_and_convert(name, 2'b10, 2000, 2'b01, t_sel, t0, t1);
     check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
-    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
 
     // --- OSC stuck and stopping -------------------------------------------------------------------
     convert_dead("osc_stuck_low", 1);
