@@ -5,6 +5,8 @@
 #   make test      everything CI runs: measurement and logic tests, then `signoff run` on each
 #                  configuration in signoff/
 #   make rtl       the counter, compiled for Icarus and d_cosim (build/rtl/)
+#   make crossings each block's shortest bench at the crossings beyond the three corners, once
+#                  (outside CI, about 20 minutes on 2 cores); writes doc/crossings.md
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -13,7 +15,7 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl convert test test-measure test-rtl logic-bench signoff clean
+.PHONY: all rtl convert test test-measure test-rtl logic-bench signoff crossings clean
 
 all: rtl
 
@@ -50,6 +52,29 @@ logic-bench: build/rtl/jujora_counter_tb.vvp
 
 signoff: rtl
 	set -e; for config in $(CONFIGS); do signoff run $$config; done; cat signoff/pending
+
+# Each block's shortest bench (mux4: leakage; v2i_ota: v2i_loop; v2i: v2i_hold; mirror; integ_ota:
+# integ_loop; comparator; dump_buf: dump_loop; osc_core with latch_steer: core; bias: startup_fast;
+# level shifters: lshift) at each crossing: NAME=corner and the shift of its supply or temperature.
+CROSS_BENCHES := leakage v2i_loop v2i_hold mirror integ_loop comparator dump_loop core startup_fast lshift
+CROSSINGS := ss_cold_3v6:ss_cold:--at@vdd=3.6 ss_hot_2v7:ss_cold:--at@temp=85 \
+             ff_hot_2v7:ff_hot:--at@vdd=2.7 ff_cold_3v6:ff_hot:--at@temp=-40 \
+             ss_pass_bcs:ss_pass_bcs: ff_pass_wcs:ff_pass_wcs:
+CROSS_JOBS ?= 2
+
+crossings: rtl
+	set -e; for c in $(CROSSINGS); do \
+	  name=$${c%%:*}; rest=$${c#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
+	  signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner $${at/@/ } \
+	    --samples 0 -j $(CROSS_JOBS) --out build/crossings/$$name || true; done
+	$(PYTHON) benches/crossings.py benches/crossings.toml doc/crossings.md \
+	  $$(echo $(CROSS_BENCHES) | tr ' ' ,) -- \
+	  "ss_cold_3v6=ss, -40 C, 3.6 V (ss_cold at 3.6 V)" \
+	  "ss_hot_2v7=ss, 85 C, 2.7 V (ss_cold at 85 C)" \
+	  "ff_hot_2v7=ff, 85 C, 2.7 V (ff_hot at 2.7 V)" \
+	  "ff_cold_3v6=ff, -40 C, 3.6 V (ff_hot at -40 C)" \
+	  "ss_pass_bcs=ss MOS, res and cap bcs, -40 C, 2.7 V" \
+	  "ff_pass_wcs=ff MOS, res and cap wcs, 85 C, 3.6 V"
 
 clean:
 	rm -rf build
