@@ -13,7 +13,11 @@ integ_loop: loop gain of the integrator OTA in its Cint feedback, both comparato
 * Writes integ.txt (wrdata real(T) imag(T)) for `measure.py pm`; prints for information the
 * OTA's own gain with this load, -v(RAMP)/v(INN) of the voltage injection run: ota_gain_db at
 * 1 Hz and ota_gbw_mhz where it falls through 1.
-.param av=1 ai=0
+* Headroom (design review R20): the same gain at 1 Hz with the ramp held 0.1 V beyond each
+* threshold, 0.7 and 1.4 V, by a DC current of -+0.35 nA into SUM through RDC (the ramp's ends
+* at 1 kOhm, where it overshoots by slope x delay): ota_gain_lo_db and ota_gain_hi_db, and
+* ota_gain_min_db, the least of the three (row: >= 60 dB).
+.param av=1 ai=0 ihr=0
 VDD vdd 0 {vdd}
 VENS enh_s 0 {vdd}
 REN enh_s enh 1k
@@ -33,6 +37,7 @@ XCINT sum ramp cap_cmim w=81.65u l=81.65u
 RDC ramp sum 1G
 VINJ inn sum DC 0 AC {av}
 IINJ 0 sum DC 0 AC {ai}
+IHR 0 sum DC {ihr}
 * comparators
 XCMPH ramp vh ch ibh vdd 0 comparator
 XCMPL ramp vl cl ibl vdd 0 comparator
@@ -91,5 +96,27 @@ while k < n - 1
 end
 let ota_gbw_mhz = f1 / 1e6
 print ota_gain_db ota_gbw_mhz
+set g_mid = $&ota_gain_db
+* headroom: the ramp at 0.7 V, then at 1.4 V
+alterparam av = 1
+alterparam ai = 0
+alterparam ihr = 3.5e-10
+reset
+ac dec 1 1 10
+let ota_gain_lo_db = db(mag(v(ramp)[0] / v(inn)[0]))
+set g_lo = $&ota_gain_lo_db
+alterparam ihr = -3.5e-10
+reset
+ac dec 1 1 10
+let ota_gain_hi_db = db(mag(v(ramp)[0] / v(inn)[0]))
+let ota_gain_lo_db = $g_lo
+let ota_gain_min_db = $g_mid
+if ota_gain_lo_db < ota_gain_min_db
+  let ota_gain_min_db = ota_gain_lo_db
+end
+if ota_gain_hi_db < ota_gain_min_db
+  let ota_gain_min_db = ota_gain_hi_db
+end
+print ota_gain_lo_db ota_gain_hi_db ota_gain_min_db
 .endc
 .end
