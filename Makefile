@@ -5,6 +5,8 @@
 #   make test      everything CI runs: measurement and logic tests, then `signoff run` on each
 #                  configuration in signoff/
 #   make rtl       the counter, compiled for Icarus and d_cosim (build/rtl/)
+#   make layout    the drawn blocks: each layout/CELL.tcl run in Magic writes build/layout/CELL.gds
+#   make pngs      the layout pictures in doc/ (generated from build/layout by layout/png.py)
 #   make crossings each block's shortest bench at the crossings beyond the three corners, once
 #                  (outside CI, about 20 minutes on 2 cores); writes doc/crossings.md
 
@@ -15,7 +17,7 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl convert test test-measure test-rtl logic-bench signoff crossings clean
+.PHONY: all rtl layout pngs convert test test-measure test-rtl logic-bench signoff crossings clean
 
 all: rtl
 
@@ -24,6 +26,20 @@ rtl: build/rtl/jujora_counter.vvp
 build/rtl/jujora_counter.vvp: rtl/jujora_counter.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+LAYOUT_CELLS := mirror
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	test -s $@
+
+pngs: layout
+	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
 
 convert: rtl
 	signoff sim signoff/jujora.toml top --corner tt
@@ -50,7 +66,7 @@ logic-bench: build/rtl/jujora_counter_tb.vvp
 	grep -E '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log
 	test $$(grep -cE '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log) -eq 2
 
-signoff: rtl
+signoff: rtl layout
 	set -e; for config in $(CONFIGS); do signoff run $$config; done; cat signoff/pending
 
 # Each block's shortest bench (mux4: leakage; v2i_ota: v2i_loop; v2i: v2i_hold; mirror; integ_ota:

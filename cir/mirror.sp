@@ -16,14 +16,30 @@
 * drains held at the reference diodes' voltage), reached here without amplifiers. A fixed
 * cascode bias cannot do that: a cascode gate set for 20 uA a unit leaves the input cascode in
 * triode at 20 nA and the input and output mirror devices 0.17 V apart in Vsd (see
-* docs/design-notes.md). One PMOS output unit is ISRC;
+* doc/design-notes.md). One PMOS output unit is ISRC;
 * the other feeds a 1:1 NMOS pair built the same way, whose output is ISNK.
 *
-* Sizes: weak inversion at the 20 uA unit current (design review R10): PMOS W/L >= 150 and
-* >= 1000 um2 a unit, NMOS W/L >= 70 and >= 2000 um2 a unit, so that a unit's ratio error
-* dVt/(n Ut) is about 0.37 % (PMOS, 4.5 mV um) and 0.41 % (NMOS, 7 mV um) at 1 sigma (design
-* review R7). Units are separate instances, never m=, so that each draws its own mismatch; the
-* drawn mirror puts the two PMOS output units common-centroid among the ten input units.
+* Sizes: weak inversion at the 20 uA unit current (design review R10): PMOS W/L >= 150, NMOS
+* W/L >= 70. Area sets the ratio mismatch that the period sees, the mean of the source's and the
+* sink's ratio errors (design review R7, R22): sigma^2 = 0.6 sp^2 + 0.5 sn^2, sp and sn one unit's
+* dVt/(n Ut) (the two PMOS outputs against the mean of ten inputs; the NMOS pair in the sink
+* alone). At 1040 um2 PMOS and 2052 um2 NMOS units that was 0.47 % at ss_cold over 30 samples
+* (PMOS part 0.36 %, NMOS part 0.34 %), so larger NMOS units alone could not reach 0.4 %; the
+* PMOS units went to 4160 um2 and the NMOS units to 5760 um2, nearly the split that costs the
+* least gate capacitance for the figure: 0.25 % at ss_cold over 30 samples; over the sign-off's
+* 5 fixed-seed samples 0.28 / 0.34 / 0.24 % at tt / ss_cold / ff_hot (source 0.21 / 0.25 / 0.18 %,
+* sink 0.40 / 0.48 / 0.34 %), bow 0.012 / 0.004 / 0.026 % (schematic, `mirror` bench).
+* The gate nodes' capacitance grows with the area (G: twelve 4160 um2 gates; GN: two 5760 um2
+* gates; 20 nA a unit at 1 MOhm): after a change from 1 kOhm to 1 MOhm ISRC settles to 1 % in
+* 64 / 72 us at tt / ss_cold and ISNK in 117 / 61 us (schematic, `channel_change` bench and the same
+* deck probing ISNK), within the counter's 500 us wait; at ff_hot that bench stopped with
+* 'timestep too small' at node VREF (schematic, three variants of the enlarged units), not yet measured.
+* Units are separate instances, never m=, so that each draws its own mismatch.
+* Drawn (layout/mirror.tcl, 299 x 377 um): the PMOS units as 96 slices of four 25 um fingers in
+* eight rows, the two output units' slices in the middle of every row, S and K crossed from row to
+* row (common centroid), dummies at the row ends and n-ties between the rows; the NMOS pair
+* interdigitated A B B A B A A B. Extracted (signoff/mirror.toml, `mirror` bench): bow 0.0015 /
+* 0.0022 / 0.0074 % at tt / ss_cold / ff_hot.
 * Headroom: DRAIN sits at VDD - Vsg - Vsg(cascode), about 1.0 V at 2.7 V and 200 uA (schematic,
 * tt); the pass device needs only to carry the current there, the V2I loop sets its source.
 * Budget: ratio bow <= 0.15 % (10 k, 100 k against the 1 k - 1 M line), ratio mismatch
@@ -31,8 +47,8 @@
 
 * One PMOS unit. G: mirror gate; C: cascode gate; D: output; X: the mirror device's drain.
 .subckt mirror_punit G C D X VDD
-* 400/2.6 = 154 W/L, 1040 um2: weak inversion at 20 uA and 0.37 % unit mismatch; 25 um fingers
-XM X G VDD VDD sg13_hv_pmos w=400u l=2.6u ng=16
+* 800/5.2 = 154 W/L, 4160 um2: weak inversion at 20 uA; 25 um fingers, as drawn
+XM X G VDD VDD sg13_hv_pmos w=800u l=5.2u ng=32
 * cascode: 100/1, its mismatch only moves the mirror device's Vsd; in an n-well of its own tied
 * to its source, which takes 0.3 V of body effect off the headroom at DRAIN and keeps its drain
 * junction, whose reverse bias differs between input (DRAIN) and output (VCM), off the n-well at
@@ -43,8 +59,8 @@ XC D C X X sg13_hv_pmos w=100u l=1u ng=4
 
 * One NMOS unit, the same in mirror image.
 .subckt mirror_nunit G C D X VSS
-* 380/5.4 = 70 W/L, 2052 um2: weak inversion at 20 uA and 0.41 % unit mismatch; 24 um fingers
-XM X G VSS VSS sg13_hv_nmos w=380u l=5.4u ng=16
+* 640/9 = 71 W/L, 5760 um2: weak inversion at 20 uA; 80 um fingers, as drawn
+XM X G VSS VSS sg13_hv_nmos w=640u l=9u ng=8
 * cascode: 20/1, small: its drain junction at the output leaks into ISNK (about 40 pA at
 * ff_hot, a fifth of the leakage budget referred to the input); W/L 20 keeps Vgs near 0.9 V
 XC D C X VSS sg13_hv_nmos w=20u l=1u ng=2
@@ -68,10 +84,5 @@ XOK G DRAIN NIN XK VDD mirror_punit
 * NMOS 1:1 for the sink: input unit diode-connected (GN and NIN), output unit to ISNK
 XNI GN NIN NIN GN VSS mirror_nunit
 XNO GN NIN ISNK XN VSS mirror_nunit
-* wire estimates: G and DRAIN run across the twelve-unit PMOS array (about 150 um of Metal2 each),
-* GN and NIN across the NMOS pair (about 60 um)
-Cw_g G VSS 20f $ wire estimate
-Cw_drain DRAIN VSS 20f $ wire estimate
-Cw_gn GN VSS 8f $ wire estimate
-Cw_nin NIN VSS 10f $ wire estimate, including the run from the PMOS array
+* drawn in layout/mirror.tcl; its wire capacitance comes from the extracted layout
 .ends mirror
