@@ -19,6 +19,7 @@ error (exit status 1), never a figure.
 """
 
 import math
+import os
 import sys
 
 ALPHA_S_PER_OHM = 0.5e-9      # T = alpha R: 2 Cint dV / (delta VREF) = 2 x 10 pF x 0.5 V / (0.1 x 0.2 V)
@@ -202,17 +203,29 @@ def start_time(edges, t0):
     return edges[first_good + 1] - t0
 
 
-def settle_time(rows, t0, band=0.01):
-    """Time from t0 until v stays within band of its final value (mean of the last tenth)."""
+def settle_time(rows, t0, band=0.01, spike=0.0):
+    """Time from t0 until v stays within band of its final value (the median of the record's
+    last tenth). An excursion out of the band that is back inside it within `spike` seconds (a
+    switching spike of the circuit around, not a settling) is passed over."""
     t_end = rows[-1][0]
-    tail = [v for t, v in rows if t >= t_end - 0.1 * (t_end - rows[0][0])]
-    final = sum(tail) / len(tail)
+    tail = sorted(v for t, v in rows if t >= t_end - 0.1 * (t_end - rows[0][0]))
+    final = tail[len(tail) // 2]
     if final == 0:
         raise BadInput("the final value is zero: no band to settle in")
     last_out = None
+    out_since = None
     for t, v in rows:
-        if t >= t0 and abs(v / final - 1) > band:
-            last_out = t
+        if t < t0:
+            continue
+        if abs(v / final - 1) > band:
+            if out_since is None:
+                out_since = t
+        elif out_since is not None:
+            if t - out_since > spike:
+                last_out = t
+            out_since = None
+    if out_since is not None:
+        raise BadInput("still outside the band at the record's end: not settled")
     if last_out is None:
         return 0.0, final
     if last_out >= t_end - 0.1 * (t_end - rows[0][0]):
@@ -264,10 +277,24 @@ def main(argv):
         worst = max(start_time(rising_edges(waveform(name), threshold), t0) for name in argv[4:])
         print(f"t_start_us = {worst * 1e6:.4f}")
     elif command == "settle":
-        if len(argv) != 4:
-            raise BadInput("settle T0 FILE")
-        t_settle, final = settle_time(waveform(argv[3]), float(argv[2]))
-        print(f"t_settle_us = {t_settle * 1e6:.4f}\nfinal = {final:.6g}")
+        args = argv[3:]
+        spike = 0.0
+        if args[:1] == ["--spikes"]:
+            if len(args) < 2:
+                raise BadInput("settle T0 [--spikes SECONDS] FILE [FILE ...]")
+            spike, args = float(args[1]), args[2:]
+        if not args:
+            raise BadInput("settle T0 [--spikes SECONDS] FILE [FILE ...]")
+        times = []
+        for name in args:
+            t_settle, final = settle_time(waveform(name), float(argv[2]), spike=spike)
+            stem = os.path.splitext(os.path.basename(name))[0]
+            if len(args) > 1:
+                print(f"t_settle_{stem}_us = {t_settle * 1e6:.4f}\nfinal_{stem} = {final:.6g}")
+            times.append(t_settle)
+        print(f"t_settle_us = {max(times) * 1e6:.4f}")
+        if len(args) == 1:
+            print(f"final = {final:.6g}")
     else:
         raise BadInput(f"unknown command {command!r}")
 

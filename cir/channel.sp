@@ -21,7 +21,13 @@ XLS1 SEL1 S1H VDDD VDD VSS lshift_up
 * input: mux, V2I, mirror
 XMUX IN0 IN1 IN2 IN3 FORCE SENSE S1H S0H ENH VDD VSS mux4
 XV2I VREF SENSE FORCE DRAIN IBV ENH VDD VSS v2i
-XMIR DRAIN ISRC ISNK VDD VSS mirror
+XMIR DRAIN ISRC ISNK MVDD MVSS mirror
+* ammeters in the mirror's supply pins (0 V): benches read i(v.xch.vmvdd), the current of every
+* PMOS mirror device (I + ISRC + the sink's feed, 1.2 I), and i(v.xch.vmvss), that of the NMOS
+* pair (the sink's feed + ISNK, 0.2 I); behind the cascodes, free of the steering's switching
+* spikes, and the same names whether the mirror is simulated from its schematic or its layout
+VMVDD VDD MVDD 0
+VMVSS MVSS VSS 0
 * oscillator core and its bias
 XCORE ISRC ISNK VCM VH VL OSC IBI IBH IBL IBD ENH VDD VSS osc_core
 XBIAS ENH IBV IBI IBH IBL IBD VDD VSS bias

@@ -248,6 +248,26 @@ class Settle(unittest.TestCase):
             t, _ = measure.settle_time(rows, 0.0)
             self.assertAlmostEqual(t, tau * math.log(100), delta=2e-7)
 
+    def test_short_spikes_are_passed_over_and_long_ones_are_not(self):
+        # settled at 46 us (tau 10 us); 15 ns spikes at 200 and 300 us, a 3 us step at 400 us
+        tau = 10e-6
+
+        def wave(t):
+            v = 1 + math.exp(-t / tau)
+            if 200e-6 <= t < 200.015e-6 or 300e-6 <= t < 300.015e-6:
+                v += 20
+            if 400e-6 <= t < 403e-6:
+                v *= 1.05
+            return v
+        rows = [(k * 5e-9, wave(k * 5e-9)) for k in range(120000)]
+        t, _ = measure.settle_time(rows, 0.0, spike=1e-6)
+        self.assertAlmostEqual(t, 403e-6, delta=1e-8)
+        rows = [(t, v) for t, v in rows if t < 380e-6]
+        t, _ = measure.settle_time(rows, 0.0, spike=1e-6)
+        self.assertAlmostEqual(t, tau * math.log(100), delta=1e-8)
+        t, _ = measure.settle_time(rows, 0.0)
+        self.assertAlmostEqual(t, 300.015e-6, delta=1e-8)
+
     def test_a_signal_still_moving_at_the_end_fails(self):
         rows = [(k * 1e-6, 1.0 + 0.01 * k) for k in range(100)]
         with self.assertRaises(measure.BadInput):
