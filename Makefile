@@ -6,6 +6,7 @@
 #                  configuration in signoff/
 #   make rtl       the counter, compiled for Icarus and d_cosim (build/rtl/)
 #   make layout    the drawn blocks: each layout/CELL.tcl run in Magic writes build/layout/CELL.gds
+#   make extract   the drawn blocks extracted (build/extracted/CELL.merged.spice) for the channel
 #   make pngs      the layout pictures in doc/ (generated from build/layout by layout/png.py)
 #   make crossings each block's shortest bench at the crossings beyond the three corners, once
 #                  (outside CI, about 20 minutes on 2 cores); writes doc/crossings.md
@@ -17,7 +18,7 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout pngs convert test test-measure test-rtl logic-bench signoff crossings clean
+.PHONY: all rtl layout extract pngs convert test test-measure test-rtl logic-bench signoff crossings clean
 
 all: rtl
 
@@ -37,6 +38,13 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
+
+# Magic's extraction of each drawn block (through signoff, with its LVS), its fingers merged:
+# build/extracted/CELL.merged.spice, which the whole-channel configuration simulates
+extract: layout
+	for c in $(LAYOUT_CELLS); do signoff extract signoff/$$c.toml $$c && \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.merged.spice \
+	  || exit 1; done
 
 pngs: layout
 	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
@@ -66,7 +74,7 @@ logic-bench: build/rtl/jujora_counter_tb.vvp
 	grep -E '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log
 	test $$(grep -cE '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log) -eq 2
 
-signoff: rtl layout
+signoff: rtl extract
 	set -e; for config in $(CONFIGS); do signoff run $$config; done; cat signoff/pending
 
 # Each block's shortest bench (mux4: leakage; v2i_ota: v2i_loop; v2i: v2i_hold; mirror; integ_ota:
