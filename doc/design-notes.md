@@ -27,6 +27,38 @@ PMOS cascode in an n-well of its own tied to its source, and the NMOS cascode cu
 change took about 0.3 V of body effect off the PMOS cascode and lifted DRAIN at ss_cold, 2.7 V,
 200 uA from 0.72 V to about 1 V.
 
+**Larger NMOS units alone could not bring the ratio mismatch under 0.4 % (design review R22).**
+The period sees the mean of the source's and the sink's ratio errors, sigma^2 = 0.6 sp^2 +
+0.5 sn^2 (sp, sn one unit's dVt/(n Ut)). With 1040 um2 PMOS and 2052 um2 NMOS units it was 0.47 %
+at ss_cold over 30 samples, of which the PMOS part alone was 0.36 % and the NMOS part 0.34 %
+(`mirror` bench, schematic): an NMOS pair with no mismatch at all would have left 0.36 %. Fix: the
+PMOS units to 4160 um2 (800/5.2) and the NMOS units to 5760 um2 (640/9), the same W/L, near the
+split that costs the least gate capacitance: 0.25 % at ss_cold over 30 samples, 0.28 / 0.34 /
+0.24 % at tt / ss_cold / ff_hot over the sign-off's 5 samples (`mirror` bench, schematic; row
+mirror_mismatch). The gate nodes grow with the area: after a change from 1 kOhm to 1 MOhm the
+mirror settles in 51..137 us (channel_change, tt / ss_cold / ff_hot, schematic) against the
+counter's 500 us.
+
+**The drawn mirror: the kit's rules and LVS.** Failures on the way to DRC zero and an LVS match
+(`signoff run signoff/mirror.toml`): vias on the generator's gates with full-length source/drain
+vias broke M2.b (source/drain vias over 90 % of the finger); 100 um fingers would break LU.a, every
+point of P+ within 20 um of an n-tie (25 um fingers with n-tie strips between the rows); a via
+misplaced by 0.5 um left GN open (LVS: 12 nets against 11); the thick-oxide layer round a 0.3 um
+tap ring broke TGO.f and the tie strips met the ring in 14 M1.b notches (ring diffusion 0.6 um,
+Metal1 along the strips); the schematic's wire-estimate capacitors failed LVS as ideal elements
+(taken out of cir/mirror.sp: the drawn mirror's wiring comes from its extraction).
+
+**The extracted mirror bowed 0.36..0.63 % under the simulator's rshunt.** Magic extracts each
+finger as a device, 488 in the mirror; rshunt (1 pA/V from every node to ground, device-internal
+nodes included) then drew about 1.7 nA out of the gate node G, a leakage at the input of the
+20 nA units (extracted mirror, `mirror` bench, tt: bow 0.52 %, against 0.0015 % with no rshunt).
+The sign-off's rshunt is needed by the 1 MOhm transients (design review R13); rshunt = 1e14 ran
+the trim bench at ff_hot but lost the operating point of core_start at ss_cold. Fix: the whole
+channel simulates the extracted netlist with its parallel fingers merged back into devices
+(layout/merge_fingers.py, 488 devices into 12, every wiring capacitor kept): bow 0.056..0.074 %
+over 5 mismatch samples at tt (`mirror` bench, extracted). signoff/mirror.toml judges the drawn
+mirror's own bow with no rshunt (operating points only).
+
 ## Bias
 
 **The beta multiplier ran at twice its current.** Sized by the weak-inversion formula
@@ -157,6 +189,16 @@ first sign-off run). gmin = 1e-15 in the sign-off's options let supply and core_
 ff_hot; trtol = 1 (smaller steps through each trip) in the trim, tempco and core_start benches
 let the rest through, at about 1.8 times the time points (scratch runs of a 100 kOhm trim point,
 ff_hot: 7547 against 4127 time points).
+
+**The channel_change bench lost its figure with the drawn mirror.** It read the drain current of
+the source output unit's mirror device by its device name, which the extracted netlist renumbers;
+the mirror's output pins carry the steering switches' charge spikes (15 ns, up to 40 times the
+20 nA, at each comparator trip). Fix: 0 V ammeters in the mirror's supply pins in cir/channel.sp
+(behind the cascodes: every PMOS mirror device's current, and the NMOS pair's), with excursions
+that return within 1 us passed over by measure.py; the bench now also covers the sink side
+(ISNK settled later than ISRC: 111 against 51 us at tt). With the larger mirror units the bench
+stopped at ff_hot with 'timestep too small' at node vref at the first comparator trip at 1 MOhm
+(three variants of the units); trtol = 1 in the bench let it through (schematic, ff_hot).
 
 **d_cosim reported 'time reversal in Icarus Shim VPI'** (13 times in a 110 us top run, tt): the
 analog solver stepped back 1..9 ns after the logic had advanced to a clock edge, and signoff voids a
