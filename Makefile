@@ -30,7 +30,11 @@ build/rtl/jujora_counter.vvp: rtl/jujora_counter.sv
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-LAYOUT_CELLS := mirror
+LAYOUT_CELLS := mirror osc_core
+
+# the drawn core reads its devices and nets from its subcircuits
+build/layout/osc_core.gds: layout/osc_core_procs.tcl layout/osc_core_comparator.tcl cir/osc_core.sp \
+  cir/integ_ota.sp cir/comparator.sp cir/latch_steer.sp cir/dump_buf.sp
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

@@ -53,8 +53,4 @@ XI2P OUT Z VDD VDD sg13_hv_pmos w=2.5u l=0.5u
 * --- hysteresis: 1/80 of XMN2's W/L (2/1 against 0.5/20), switched by OUT, out of DA
 XMH1 DA OUT HX VSS sg13_hv_nmos w=0.5u l=0.5u
 XMH2 HX DB VSS VSS sg13_hv_nmos w=0.5u l=20u
-* wire estimates: DA, DB (about 30 um of Metal1 across the pair), Y and Z short
-Cw_da DA VSS 3f $ wire estimate
-Cw_db DB VSS 3f $ wire estimate
-Cw_y Y VSS 2f $ wire estimate
 .ends comparator

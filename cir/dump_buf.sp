@@ -34,7 +34,5 @@ XMP6 DUMP IB VDD VDD sg13_hv_pmos w=70u l=2u ng=7
 * --- compensation: Cc 0.6 pF of cap_cmim (20 x 20 um) with Rz, rppd 1 um x 10 um (2.6 kOhm)
 XCC D2 CZ cap_cmim w=20u l=20u
 XRZ CZ DUMP VSS rppd w=1u l=10u b=0
-* wire estimates: D1, D2 short; the tail across the pair
-Cw_d2 D2 VSS 3f $ wire estimate
-Cw_tail TAIL VSS 3f $ wire estimate
+* drawn inside osc_core (layout/osc_core.tcl): its wiring comes from the extracted core
 .ends dump_buf

@@ -57,8 +57,5 @@ XMP9 A NCP PA PA sg13_hv_pmos w=20u l=0.5u ng=2
 XMP10 OUT NCP PB PB sg13_hv_pmos w=20u l=0.5u ng=2
 * --- load capacitor for the phase margin: 30 x 30 um of cap_cmim, 1.35 pF
 XCL OUT VSS cap_cmim w=30u l=30u
-* wire estimates: the folding nodes and the tail run across the pair (about 40 um of Metal2)
-Cw_fa FA VSS 5f $ wire estimate
-Cw_fb FB VSS 5f $ wire estimate
-Cw_tail TAIL VSS 5f $ wire estimate
+* drawn inside osc_core (layout/osc_core.tcl): its wiring comes from the extracted core
 .ends integ_ota

@@ -69,8 +69,5 @@ XSW4 ISNK P0 SUM VSS sg13_hv_nmos w=4u l=0.5u
 * --- half-size dummies on SUM, driven by the inverse phases P1B and P0B
 XDM1 SUM P1B SUM VSS sg13_hv_nmos w=2u l=0.5u
 XDM4 SUM P0B SUM VSS sg13_hv_nmos w=2u l=0.5u
-* wire estimates: SUM and DUMP run from the switches to the integrator and the follower
-* (about 50 um of Metal2 each); the phase lines about 30 um
-Cw_p1 P1 VSS 4f $ wire estimate
-Cw_p0 P0 VSS 4f $ wire estimate
+* drawn inside osc_core (layout/osc_core.tcl): its wiring comes from the extracted core
 .ends latch_steer

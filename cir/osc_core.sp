@@ -77,15 +77,5 @@ XMO1N OB Q VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMO1P OB Q VDD VDD sg13_hv_pmos w=2.5u l=0.5u
 XMO2N OSC OB VSS VSS sg13_hv_nmos w=4u l=0.5u
 XMO2P OSC OB VDD VDD sg13_hv_pmos w=10u l=0.5u
-* wire estimates: the ramp runs from the integrator to both comparators and Cint (about 150 um
-* of Metal2), SUM from Cint to the switches (about 100 um), DUMP from the follower to the
-* switches (about 100 um), the comparator outputs to the latch (about 50 um each)
-Cw_ramp RAMP VSS 20f $ wire estimate
-Cw_sum SUM VSS 12f $ wire estimate
-Cw_dump DUMP VSS 12f $ wire estimate
-Cw_ch CH VSS 6f $ wire estimate
-Cw_cl CL VSS 6f $ wire estimate
-Cw_q Q VSS 6f $ wire estimate
-Cw_run RUN VSS 4f $ wire estimate
-Cw_runb RUNB VSS 4f $ wire estimate
+* drawn in layout/osc_core.tcl: the wiring's capacitance comes from the extracted layout
 .ends osc_core

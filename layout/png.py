@@ -1,7 +1,8 @@
-# png.py: generator of doc/mirror_layout.png, the drawn mirror as a small picture.
-# Run with KLayout's Python module after layout/mirror.tcl has written build/layout/mirror.gds:
+# png.py: generator of the layout pictures doc/mirror_layout.png and doc/osc_core_layout.png, a
+# drawn block as a small picture. Run with KLayout's Python module after layout/CELL.tcl has
+# written build/layout/CELL.gds (`make pngs` does both):
 #   $PYTHON_EXE layout/png.py build/layout/mirror.gds doc/mirror_layout.png
-# Shows Activ, GatPoly, NWell and Metal1..Metal4 in the kit's layer colours.
+# Shows Activ, GatPoly, NWell and Metal1..Metal5 in the kit's layer colours.
 import os
 import sys
 
@@ -11,7 +12,7 @@ import klayout.lay as lay
 gds, png = sys.argv[1], sys.argv[2]
 lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                    "tech", "sg13g2.lyp")
-shown = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0)}  # Activ GatPoly NWell M1..M4
+shown = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)}  # Activ GatPoly NWell M1..M5
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
