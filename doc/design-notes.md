@@ -144,6 +144,30 @@ load holds node Y at mid-supply with no bias, so the Y load and the first invert
 (scratch operating point). Open: the comparator needs a power-down, which goes with its redesign
 (design review R12, R19).
 
+**The drawn core: the kit's rules.** Failures on the way to DRC zero and an LVS match
+(`signoff run signoff/osc_core.toml`): one 81.65 x 81.65 um MIM for Cint broke MIM.g (at most
+5625 um2 a MIM: Cint is two MIMs of 81.65 x 40.825 um in parallel, 163 um more perimeter); gate
+contacts on one side with the generator's default guard distance broke pSD.i1 and pSD.j1 (0.22 um
+against 0.4); the generator's small Metal2 pieces at l = 0.5 um broke M2.d (Metal2 extensions);
+tracks of one-terminal nets broke M4.d and gate straps sat 0.205 um from wide gate contacts (M2.b);
+Magic's `cellname list self` names the selected cell, not the edited one, so paint and labels
+landed in lay_integ and LVS found ports with no label in the top cell (the edit cell is tracked by
+name); the schematics' wire-estimate capacitors failed LVS as ideal elements (taken out of the
+core's subcircuits: the drawn core's wiring comes from its extraction, and the comparator,
+integ_loop and dump_loop benches now simulate those leaf subcircuits with no wiring).
+
+**The first wiring of the core added 5.6 % to its period.** Metal3 spines in a corridor beside
+the rows, devices bottom-aligned and 1.2..2 um apart gave the comparators' DA and DB 70..89 fF, Y
+55 fF and CH, Q, SETB and RUN about 200 fF: core_period +10.0 % extracted against +4.4 %
+schematic (core bench, tt). Each step and the figure after it: Metal5 spines beside each net's
+terminals +7.25 %; the comparator's rows regrouped so that DA, DB, Y and Z stay short +6.47 %; the
+nets that set delays on the lowest tracks +6.32 %; devices top-aligned in their rows +5.79 %;
+NMOS abutted and PMOS sharing one n-well +5.25 %; Cint's pins beside the integrator and RAMP's
+track off SUM's +5.22 %. Of what the drawn wiring still adds (extracted, tt, copies of the
+extracted netlist with groups of capacitors taken out): +3.98 % with no wiring at all, the
+comparators' Y and Z 0.72 %, CH, CL and SETB 0.35 %, the latch nodes 0.11 %; SUM to the pair's
+tail (68 fF, the 40 gate fingers' own fringe) about 0.5 %.
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
