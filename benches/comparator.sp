@@ -1,4 +1,4 @@
-comparator: trip delay against ramp slope, and hysteresis, of the core's two comparators
+comparator: trip delay against ramp slope, hysteresis, current and power-down of the core's two comparators
 * Both comparators as in osc_core, each on its own output of the bias block (IBH, IBL; the
 * block's other outputs feed their consumers' diodes, 10u/2u PMOS): the upper one with INN at VH
 * (1.3 V through 10 kOhm) and a rising ramp on INP, the lower one with INN at VL (0.8 V through
@@ -6,23 +6,43 @@ comparator: trip delay against ramp slope, and hysteresis, of the core's two com
 * sources through 1 kOhm (the integrator's output), and each delay is taken at the INP pin, so
 * the source's own lag is not counted. Loads as in the core: the upper OUT drives the 1u/2.5u
 * inverter that makes SETB, the lower OUT the latch's RSTB input (1.5u/1u), each with 6 fF of wire.
+* ENH (VDD level through 1 kOhm) drives the bias block and both comparators. The bias block and
+* each comparator have their own supply source, so that their currents can be read.
 * Static trip points: DC sweeps of INP in 20 uV steps over +-80 mV, up and down (each branch
-* holds its state).
+* holds its state), then in 1 uV steps from 2 mV before the trip found to 0.2 mV past it (the
+* start is outside the hysteresis, so the sweep begins on the right branch).
 * td(s): from INP passing its static trip point to OUT passing VDD/2, for ramps of
 * s = 2, 0.2, 0.02 and 0.002 V/us that start 100, 100, 20 and 10 mV before the trip point (far
 * more than the time constants of the comparator's linear stages), with the time step held to
-* 1/10000 of the run so that OUT's edge is placed within 0.01 to 1 ns.
+* 1/10000 of the run so that OUT's edge is placed within 0.01 to 1 ns. At 0.002 V/us a 1 uV
+* error in the trip point is 0.5 ns.
+* Power-down: from the operating point with ENH high, ENH falls at 1 us (5 ns edge); every
+* current is averaged over 25..30 us, from a transient (a failed operating point with ENH low
+* would silently become a transient one).
 * Figures:
 *   td_h_2 td_h_02 td_h_002 td_h_0002  upper comparator td at 2 / 0.2 / 0.02 / 0.002 V/us, in ns
 *   td_l_2 td_l_02 td_l_002 td_l_0002  the same for the lower comparator
 *   dtd4_ns   4 x [td(0.2) - td(2)], the larger magnitude of the two (row: <= 10 ns)
 *   hyst_mv   upper comparator: static trip rising less static trip falling (row: <= 1.5 mV)
 *   hyst_l_mv the same for the lower comparator, for information
-.param sl=2e6 ld=0.1 v0h=1.2 v0l=0.9
+*   idd_ua    the largest VDD current of one comparator, with a fifth of the bias block's own
+*             current (its share), over every DC sweep across its trip point (budget 100 uA)
+*   ioff_na   one comparator's VDD current with ENH low and the bias block off, the larger of
+*             the two (budget 1 uA)
+*   ioff_h_na ioff_l_na  each comparator's; ioff_bias_na the bias block's own, for information
+*   out_off_h_v out_off_l_v  each OUT with ENH low (held at VSS), for information
+.param sl=2e6 ld=0.1 v0h=1.2 v0l=0.9 toff=1
+* supplies: the main one for the loads and the other consumers' diodes; the bias block and each
+* comparator on their own source, so that their currents can be read
 VDD vdd 0 {vdd}
-VENS enh_s 0 {vdd}
+VDDB vddb 0 {vdd}
+VDDH vddh 0 {vdd}
+VDDL vddl 0 {vdd}
+* ENH at VDD level through 1 kOhm, to the bias block and both comparators; it falls at toff
+* (5 ns edge) in the power-down run only
+VENS enh_s 0 PWL(0 {vdd} {toff} {vdd} {toff + 5n} 0)
 REN enh_s enh 1k
-XBIAS enh ibv ibi ibh ibl ibd vdd 0 bias
+XBIAS enh ibv ibi ibh ibl ibd vddb 0 bias
 XMPV ibv ibv vdd vdd sg13_hv_pmos w=10u l=2u
 XMPI ibi ibi vdd vdd sg13_hv_pmos w=10u l=2u
 XMPD ibd ibd vdd vdd sg13_hv_pmos w=10u l=2u
@@ -36,8 +56,8 @@ VRH rh_s 0 PWL(0 {v0h} {2*ld/sl} {v0h + 2*ld})
 RRH rh_s inh 1k
 VRL rl_s 0 PWL(0 {v0l} {2*ld/sl} {v0l - 2*ld})
 RRL rl_s inl 1k
-XCH inh vh outh ibh vdd 0 comparator
-XCL inl vl outl ibl vdd 0 comparator
+XCH inh vh outh ibh enh vddh 0 comparator
+XCL inl vl outl ibl enh vddl 0 comparator
 * loads: SETB's inverter, the latch's RSTB input, and their wires
 XLHN setb outh 0 0 sg13_hv_nmos w=1u l=0.5u
 XLHP setb outh vdd vdd sg13_hv_pmos w=2.5u l=0.5u
@@ -48,7 +68,7 @@ XLLP rx outl vdd vdd sg13_hv_pmos w=1u l=0.5u
 CWL outl 0 6f
 CRX rx 0 5f
 VHALF half 0 {vdd/2}
-.save v(inh) v(inl) v(outh) v(outl) v(half)
+.save v(inh) v(inl) v(outh) v(outl) v(half) i(vddh) i(vddl) i(vddb)
 .control
 * --- static trip points: a DC sweep of each ramp source, both ways
 op
@@ -56,16 +76,72 @@ let th = v(half)
 set thv = $&th
 dc vrh 1.22 1.38 20u
 meas dc trh_r when v(outh)=$thv rise=1
+let ic = -i(vddh) - i(vddb) / 5
+let im = vecmax(ic)
+set i1 = $&im
+let lo = trh_r - 2m
+let hi = trh_r + 0.2m
+dc vrh $&lo $&hi 1u
+meas dc trh_r when v(outh)=$thv rise=1
 set trhr = $&trh_r
+let ic = -i(vddh) - i(vddb) / 5
+let im = vecmax(ic)
+set i5 = $&im
 dc vrh 1.38 1.22 -20u
 meas dc trh_f when v(outh)=$thv fall=1
+let ic = -i(vddh) - i(vddb) / 5
+let im = vecmax(ic)
+set i2 = $&im
+let lo = trh_f - 0.2m
+let hi = trh_f + 2m
+dc vrh $&hi $&lo -1u
+meas dc trh_f when v(outh)=$thv fall=1
 set trhf = $&trh_f
+let ic = -i(vddh) - i(vddb) / 5
+let im = vecmax(ic)
+set i6 = $&im
 dc vrl 0.72 0.88 20u
 meas dc trl_r when v(outl)=$thv rise=1
+let ic = -i(vddl) - i(vddb) / 5
+let im = vecmax(ic)
+set i3 = $&im
+let lo = trl_r - 2m
+let hi = trl_r + 0.2m
+dc vrl $&lo $&hi 1u
+meas dc trl_r when v(outl)=$thv rise=1
 set trlr = $&trl_r
+let ic = -i(vddl) - i(vddb) / 5
+let im = vecmax(ic)
+set i7 = $&im
 dc vrl 0.88 0.72 -20u
 meas dc trl_f when v(outl)=$thv fall=1
+let ic = -i(vddl) - i(vddb) / 5
+let im = vecmax(ic)
+set i4 = $&im
+let lo = trl_f - 0.2m
+let hi = trl_f + 2m
+dc vrl $&hi $&lo -1u
+meas dc trl_f when v(outl)=$thv fall=1
 set trlf = $&trl_f
+let ic = -i(vddl) - i(vddb) / 5
+let im = vecmax(ic)
+set i8 = $&im
+* --- power-down: ENH falls at 1 us (from the operating point with ENH high); the currents
+* are averaged over the last 5 us of 30
+alterparam toff = 1u
+reset
+tran 10n 30u
+meas tran ioffh avg i(vddh) from=25u to=30u
+meas tran ioffl avg i(vddl) from=25u to=30u
+meas tran ioffb avg i(vddb) from=25u to=30u
+meas tran vouth_off find v(outh) at=30u
+meas tran voutl_off find v(outl) at=30u
+set ioh = $&ioffh
+set iol = $&ioffl
+set iob = $&ioffb
+set voh = $&vouth_off
+set vol = $&voutl_off
+alterparam toff = 1
 * --- trip delays
 * 2 V/us from 100 mV before the trip point
 let v0h = $trhr - 0.1
@@ -150,9 +226,40 @@ if dl > dh
   let dtd4_ns = dl
 end
 let hyst_mv = 1e3 * ($trhr - $trhf)
+let idd_ua = 1e6 * $i1
+if 1e6 * $i2 > idd_ua
+  let idd_ua = 1e6 * $i2
+end
+if 1e6 * $i3 > idd_ua
+  let idd_ua = 1e6 * $i3
+end
+if 1e6 * $i4 > idd_ua
+  let idd_ua = 1e6 * $i4
+end
+if 1e6 * $i5 > idd_ua
+  let idd_ua = 1e6 * $i5
+end
+if 1e6 * $i6 > idd_ua
+  let idd_ua = 1e6 * $i6
+end
+if 1e6 * $i7 > idd_ua
+  let idd_ua = 1e6 * $i7
+end
+if 1e6 * $i8 > idd_ua
+  let idd_ua = 1e6 * $i8
+end
+let ioff_h_na = -1e9 * $ioh
+let ioff_l_na = -1e9 * $iol
+let ioff_na = ioff_h_na
+if ioff_l_na > ioff_na
+  let ioff_na = ioff_l_na
+end
+let ioff_bias_na = -1e9 * $iob
+let out_off_h_v = $voh
+let out_off_l_v = $vol
 let hyst_l_mv = 1e3 * ($trlr - $trlf)
 print td_h_2 td_h_02 td_h_002 td_h_0002
 print td_l_2 td_l_02 td_l_002 td_l_0002
-print dtd4_ns hyst_mv hyst_l_mv
+print dtd4_ns hyst_mv hyst_l_mv idd_ua ioff_na ioff_h_na ioff_l_na ioff_bias_na out_off_h_v out_off_l_v
 .endc
 .end

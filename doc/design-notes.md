@@ -139,10 +139,59 @@ is the comparator chain (about 94 ns, design review R12) and the latch and steer
 tt, -9.0 mV at ff_hot (comparator bench). Both thresholds move alike, so dV stays 0.5009..0.5011 V;
 the bench's DC window is +-80 mV so that it finds the trip at every corner.
 
-**The core draws 98 uA (tt) and 320 uA (ff_hot) with ENH low.** Each comparator's diode-inverter
-load holds node Y at mid-supply with no bias, so the Y load and the first inverter conduct
-(scratch operating point). Open: the comparator needs a power-down, which goes with its redesign
-(design review R12, R19).
+**The core drew 98 uA (tt) and 320 uA (ff_hot) with ENH low.** Each comparator's diode-inverter
+load held node Y at mid-supply with no bias, so the Y load and the first inverter conducted
+(scratch operating point). Fix: the redesigned comparator has an ENH input that pulls its bias pin
+to VDD (every source off, the NMOS bias too) and holds Y at VSS, Z at VDD and OUT at VSS: the core
+draws 0.023 uA (tt) and 0.038 uA (ff_hot) with ENH low (scratch run, no sensor current); row
+comparator_powerdown.
+
+**The comparator's delay moved with the ramp (design review R12, R18, R19).** The first cut's node
+Z, the first output inverter (L = 2 um) held at its switching point by a diode-inverter load,
+integrated the slow ramp: 4 x [td(0.2) - td(2)] = 49..57 ns against 10, the core's own trim error
++0.81 % at 10 kOhm (tt), each comparator 90..187 uA, and a hysteresis of 0.78..1.71 mV that moved
+with temperature and supply. Attempts, each a scratch run of the comparator bench at tt unless
+named:
+1. three PMOS-pair stages, the last with an NMOS mirror load into the inverters, hysteresis from
+   OUT: 36.8 ns, 1.7 mV, 192 uA; the mirror-load node rose only to its tail (about 1.75 V), so the
+   first inverter stayed half on.
+2. a push-pull node Y, feedback from Y through a 0.5u/20u sink gated by DB: no hysteresis (the
+   loop gain under 1), and td at 0.2 V/us came out at -1.8 ns from the devices' charge kick.
+3. the same with a 0.3u/50u sink: the output oscillated round the trip at 0.2 V/us (td 13.7 and
+   40.2 ns): the long device's gate capacitance on DB and the switch's overlap kicked DA and DB
+   the wrong way.
+4. a ratio current switched by Y: 20.6 ns; a lag analysis against the DC transfer showed stages 1
+   and 2 lagging 2..4 ns and Y integrating (1.8 ns at 2 V/us against 4.4 ns at 0.2 V/us).
+5. NMOS second and third stages: 13 ns; with boosted loads 7.8 ns at tt but 9.2 ns and 97 uA at
+   ff_hot; with the second stage cut to 5 uA it no longer settled at 2 V/us (11.4 ns).
+6. hysteresis from Y: two-sided, the DC trip sat where Y is about 0.7 V but OUT switched at 1.4 V
+   (10.2 ns at ff_hot); one-sided, the falling sweep crossed the inverter's switching point
+   (98 uA at ff_hot).
+7. a current-limited Z with the hysteresis injected at DB: rang at ff_hot at 0.2 V/us (up to
+   36 ns): charge on DB kicked INN through the pair's Cgd and the threshold's 10 kOhm (INN moved
+   5 mV). Injected at DA instead, gated by Z.
+8. the hysteresis switch XMHQ with its well at VDD: body effect turned it off at 3.6 V (0.64 mV
+   at 3.6 V against 1.26 mV at 2.7 V, ff, 85 C); its well tied to DA.
+9. Z and OUT at 10 uA with a 0.4 boost in stage 1: 10.6 ns at ff_hot, 94..98 uA; with a 0.5
+   boost, smaller Z devices and Z and OUT held to 5 uA the bench meets every row.
+Fix (the present cut): three linear stages (gain about 440 ahead of Y), each settled even at
+2 V/us, so that Y is the only node that integrates and it is driven hard; two current-limited
+inverters; a hysteresis current of IB/67 switched at DA, h = 2 Ih / gm of the pair, a ratio to the
+pair's tail. Comparator bench, schematic, tt / ss_cold / ff_hot: dtd4 6.62 / 6.30 / 7.17 ns,
+hysteresis 0.57 / 0.53 / 0.63 mV (0.54..0.62 mV from -40 to 85 C at tt), 63 / 37 / 94 uA, 2.0 /
+1.5 / 3.6 nA with ENH low; at the four PVT crossings 5.89..6.26 ns and 0.54..0.61 mV. The core's
+own trim error (scratch deck on the core fixture, ideal sensor current, schematic) at 10 kOhm
++0.076 / -0.085 / +0.148 %, at 100 kOhm +0.046 / +0.011 / +0.096 %. td at 0.002 V/us is not
+resolved by the bench (2..33 ns between the comparators and corners: at 2 uV/ns it depends on
+matching the DC trip and the transient within a few uV); the model must not take it from there.
+
+**The core's period stays over alpha R + 3 % at tt (design review R21).** T - alpha R =
+2 (td_H + td_L) + 4 Cint/Gm + the latch and steering delays: at 10 kOhm, tt, the core's offset is
+194 ns (+3.87 %, schematic), of which the comparators are about 73 ns (2 x (18.1 + 18.6) ns at
+0.2 V/us). Attempts on core_period: the first cut +6.38 %; the integrator's Gm raised (pair at
+W/L 400) +4.37 %; the comparator redesigned +3.87 % (schematic) and the figure of the drawn core
+below. The rest is the summing node's step and the latch; it trims out as a constant time (its
+change with the ramp is in the trim row), and the row stays pending with its best figure.
 
 **The drawn core: the kit's rules.** Failures on the way to DRC zero and an LVS match
 (`signoff run signoff/osc_core.toml`): one 81.65 x 81.65 um MIM for Cint broke MIM.g (at most
