@@ -30,6 +30,11 @@ array set laycell [list \
 set fast {Y Z DA DB EA EB DC HX OUT CH CL SETB RSTB Q QB QN QP BN1 BN2 P1 P0 G1X G0X D1 D0 P1B P0B
     FA FB A PA PB NBN NCN NCP D1 D2 CZ SUM DUMP OB RUN RUNB ENB BD}
 set last {RAMP VSS VDD}
+# nets that swing against each other, a track apart where they are neighbours in a channel (their
+# coupling counts twice, Miller): the SETB inverter's input and output, the latch's inputs against
+# the gates they drive; ::polarity does the same by sign inside the comparator (see build)
+set apart {{CH SETB} {CL SETB} {SETB Q} {CL QB} {Q QB}}
+set polarity {}
 
 proc build {} {
     global cir
@@ -42,23 +47,43 @@ proc build {} {
         {XMPB XMPT XMPBN XMPCN XMPCP}
         {XMP7 XMP8 XMP9 XMP10 XCL}
     }
-    # comparator: bias and tail under the pair, the pair's loads and hysteresis above it, then
-    # the second stage, the Y load and the output inverters in one row, so that DA, DB, Y and Z
-    # stay short
+    # comparator, one row a stage group, so that a stage's nets stay in one row and one channel
+    # (no spine); of the signal nets only DA, DB, T1 (the pair's two rows), Y and the hysteresis
+    # currents HP, HX cross rows: the tail and the PMOS bias at the bottom; the pair's first row
+    # with stage 1's loads (DA, DB) and the hysteresis currents' bias; the pair's second row
+    # with stage 2 beside it (its gates on DA, DB), stage 3 and the push-pull (EA .. FB, DC);
+    # on top the power-down, the current sources and the two inverters side by side, Y's
+    # devices near the push-pull below, the hysteresis switches just left of them at the start
+    # of Z's devices, OUT at the cell's right edge, next to the lower comparator and the latch.
+    # Its channels put the nets that rise with INP (+) on tracks next to each other, then those
+    # that fall (-), a track apart: every stage inverts, and neighbours of opposite sign would
+    # couple twice (Miller)
+    set fast $::fast
+    set first {Y OUT EA DB FB Z DA FA EB DC HX HP}
+    set ::fast [concat $first [lmap n $fast { expr {$n in $first ? [continue] : $n} }]]
+    set ::polarity {Y 1 OUT 1 EA 1 DB 1 FB 1 Z -1 DA -1 FA -1 EB -1 DC -1}
+    # and a closer track pitch (0.3 apart): shorter stubs, where the sign keeps the neighbours
+    # that would couple twice apart
+    set ::PITCH 0.5
     comparator_cell lay_comparator $cir/comparator.sp {
-        {XMPB XMPT}
-        PAIR
-        {XMN1 XMN2 XMH1 XMH2}
-        {XMN3 XMP3 XMP4 XMN4 XMLN XMLP XI1N XI1P XI2N XI2P}
+        {XMPT XMPB XMOFF}
+        {PAIR1 XMN1 XMX1 XMX2 XMN2 XMHD XMH2 XMHP1 XMHP2}
+        {PAIR2 XM3 XMT2 XM4 XMP3 XMY3 XMY4 XMP4 XM5 XMT3 XM6 XMP5 XMP6 XMP8 XMP7 XMN8 XMN7}
+        {XMENP XMPN XMZP XMOP XMENN XMNB XMZN XMON XMHQ XMH1 XMYD XI1N XI1P XMZD XI2P XI2N XMOD}
     }
-    # latch: ENB and the AOI (Q), the NAND3 (QB), the phase NANDs (P1, P0), their delay
-    # inverters, the steering switches with their dummies
+    set ::fast $fast
+    set ::polarity {}
+    set ::PITCH 0.6
+    # latch, from the bottom: the steering switches with their dummies, the phase NANDs' delay
+    # inverters, the phase NANDs (P1, P0), ENB and the AOI (Q), the NAND3 (QB) on top: RSTB
+    # (the lower comparator's output, held to a bias-set current) and SETB reach their gates
+    # from the top edge with the shortest spines, RSTB's gates side by side
     block_cell lay_latch $cir/latch_steer.sp latch_steer {
-        {XMENN XMENP XMQN1 XMQN2 XMQN3 XMQP1 XMQP2 XMQP3}
-        {XMBN1 XMBN2 XMBN3 XMBP1 XMBP2 XMBP3}
-        {XMG1N1 XMG1N2 XMG1P1 XMG1P2 XMG0N1 XMG0N2 XMG0P1 XMG0P2}
-        {XMD1AN XMD1AP XMD1BN XMD1BP XMD0AN XMD0AP XMD0BN XMD0BP}
         {XSW1 XDM1 XSW4 XDM4 XSW2 XSW3}
+        {XMD1AN XMD1AP XMD1BN XMD1BP XMD0AN XMD0AP XMD0BN XMD0BP}
+        {XMG1N1 XMG1N2 XMG1P1 XMG1P2 XMG0N1 XMG0N2 XMG0P1 XMG0P2}
+        {XMENP XMENN XMQN3 XMQN2 XMQN1 XMQP1 XMQP2 XMQP3}
+        {XMBN3 XMBN2 XMBN1 XMBP1 XMBP2 XMBP3}
     }
     # dump follower
     block_cell lay_dump $cir/dump_buf.sp dump_buf {
@@ -67,12 +92,13 @@ proc build {} {
         {XMP6 XCC}
     }
     # the core: integrator and Cint; the comparators side by side and the latch; over them the
-    # SETB inverter, the output buffer, Cint's short and the start-state devices; the follower
-    # and CBD on top
+    # SETB inverter (right over the upper comparator's OUT, which is held to a bias-set current;
+    # SETB, strongly driven, runs on to the latch), the output buffer, Cint's short and the
+    # start-state devices; the follower and CBD on top
     block_cell osc_core $cir/osc_core.sp osc_core {
         {XINT XCINT}
         {XCMPH XCMPL XLS}
-        {{at 50} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P}
+        {{at 59} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P}
         {XDB XCBD}
     } 1
 }

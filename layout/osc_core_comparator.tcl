@@ -7,7 +7,8 @@
 #     d B B A A d
 # each row one generator device in its own NWell, dummies (d) at both ends with every terminal on
 # the pair's source. ROWS places the other devices (block_cell's rows, from the bottom, with PAIR
-# for the pair's two rows); with none given, the PMOS go below the pair and the NMOS above it in
+# for the pair's two rows alone, or PAIR1 and PAIR2 for its first and second row among other
+# devices of those rows); with none given, the PMOS go below the pair and the NMOS above it in
 # the file's order, so that any comparator is drawn from its netlist as it stands. Both
 # comparators are this one cell, placed side by side in one orientation: their pairs match each
 # other too.
@@ -27,7 +28,13 @@ proc comparator_cell {name file {rows {}} {labels 0}} {
     set out {}
     foreach r $rows {
         if {$r ne "PAIR"} {
-            lappend out [lmap e $r { expr {[lindex $e 0] eq "rest" || $e in $names ? $e : [continue]} }]
+            lappend out [lmap e $r {
+                switch -- $e {
+                    PAIR1   { list pair $a $b 4 {d A A B B d} }
+                    PAIR2   { list pair $a $b 4 {d B B A A d} }
+                    default { expr {[lindex $e 0] eq "rest" || $e in $names ? $e : [continue]} }
+                }
+            }]
             continue
         }
         lappend out [list [list pair $a $b 4 {d A A B B d}]] [list [list pair $a $b 4 {d B B A A d}]]

@@ -12,6 +12,8 @@
 # cir/, so the layout cannot drift from the netlist that LVS compares it with.
 
 set PITCH 0.6            ;# Metal4 track pitch: 0.2 wide, 0.4 apart (M4.b 0.21; less coupling)
+set apart {}             ;# net pairs {A B} kept a track apart in a channel (see channel)
+set polarity {}          ;# net -> +1 or -1: neighbours of opposite sign kept a track apart
 
 proc s {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -271,6 +273,15 @@ proc channel {} {
         dict lappend tr $n [list $y $xs]
         dict set cell tracks $tr
         set y [expr {$y + $PITCH}]
+        # one empty track between nets that swing against each other (::apart, or of opposite
+        # ::polarity), whose coupling would count twice (Miller)
+        set k [lsearch -exact $nets $n]
+        set nx [lindex $nets [expr {$k + 1}]]
+        if {$nx ne "" && ([list $n $nx] in $::apart || [list $nx $n] in $::apart ||
+                ([dict exists $::polarity $n] && [dict exists $::polarity $nx] &&
+                 [dict get $::polarity $n] != [dict get $::polarity $nx]))} {
+            set y [expr {$y + $PITCH}]
+        }
     }
     # the next row 2 um above the last one at least (NWells of different nets, NW.b1)
     return [expr {max($y + 0.6, $top + 2.0)}]

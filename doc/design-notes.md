@@ -217,6 +217,26 @@ extracted netlist with groups of capacitors taken out): +3.98 % with no wiring a
 comparators' Y and Z 0.72 %, CH, CL and SETB 0.35 %, the latch nodes 0.11 %; SUM to the pair's
 tail (68 fF, the 40 gate fingers' own fringe) about 0.5 %.
 
+**The redesigned comparator lost its speed to the drawn core's wiring.** Drawn as the first cut
+was, the new comparator's nodes carried 10..30 times the few fF it was sized with (DA, DB 33 fF,
+EA, EB 21 fF, Y 20 fF, Z 29 fF, CL 37.5 fF, SETB 36 fF): core_period +6.79 % extracted against
++3.60 % schematic (core bench, tt), and function_tt +6.8 % (top bench, tt, extracted), over its
++-5 %. Copies of the extracted netlist with groups of wiring capacitors taken out (core bench, tt):
+without the output path's (Y, Z, ZP, ZN, OP, ON, CH, CL, SETB) +4.54 %, without the linear
+stages' +5.27 %, without the latch's or the integrator's +6.64 % each. Two circuit attempts, on the
+drawn core: the inverters' current limits from 5 to 10 uA, +5.58 % but 105 uA at ff_hot (row
+comparator_current, 100 uA); OUT's alone to 10 uA, +6.16 % at 99 uA. Neither kept. Fix: the
+comparator redrawn with each stage's devices in one row (only DA, DB, T1, Y, HP and HX cross
+rows), nets that rise with INP on neighbouring tracks and those that fall on others with an empty
+track between the groups (every stage inverts: opposite neighbours couple twice), a 0.5 um track
+pitch, SETB's inverter over the upper comparator's output, the latch's rows reversed: DA 25, DB 17,
+EA 10, EB 13, Y 8.7, Z 14.4, CH 10.8, CL 12.3, SETB 18.9 fF, and core_period +6.79 -> +5.38 ->
++5.28 -> +5.03 -> +4.98 -> +4.84 -> +4.76 -> +4.72 -> +4.64 % over the successive steps
+(`signoff run signoff/osc_core.toml`, extracted, tt). Tried and not kept (judged on the
+extraction): the hysteresis switches beside the second pair or in the first row (Z 14 -> 22..24 fF),
+the current sources in the bottom row (Y +3.7 fF, NB +7 fF), a track pitch of 0.8 um (longer
+stubs) or 0.45 um (no change).
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
