@@ -85,6 +85,16 @@ proc diode {x yc hw} {
     rect m1 [expr {$x - 0.15}] [expr {$yc + $hw - 0.3}] [expr {$x + 0.15}] [expr {$yc + $hw + 0.2}]
     rect m1 [expr {$x - 0.15}] [expr {$yc - $hw - 0.2}] [expr {$x + 0.15}] [expr {$yc - $hw + 0.3}]
 }
+# the dummies at both ends of a row (centres xcs, strips dxs from each): every strip tied to the
+# gate strap (diode) and to the strip line at y
+proc dummies {xcs dxs yc hw y} {
+    foreach xd $xcs {
+        foreach dx $dxs {
+            diode [expr {$xd + $dx}] $yc $hw
+            v2strip [expr {$xd + $dx}] $y
+        }
+    }
+}
 # a ring's vertical side at xr (dir -1 left, +1 right) to Metal3 at y: a Metal1 tab outwards,
 # via1 and via2 on it
 proc ringtap {xr dir y} {
@@ -145,12 +155,7 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
     }
     # dummies: every strip and the gate at VDD
-    foreach xd [list -$xdum $xdum] {
-        foreach dx {-5.58 0 5.58} {
-            diode [expr {$xd + $dx}] $yc 12.5
-            v2strip [expr {$xd + $dx}] [expr {$yc + 6}]
-        }
-    }
+    dummies [list -$xdum $xdum] {-5.58 0 5.58} $yc 12.5 [expr {$yc + 6}]
     bus [expr {-$xring - 1.5}] [expr {$xring + 1.5}] [expr {$yc + 6}]
     ringtap -$xring -1 [expr {$yc + 6}]
     ringtap $xring 1 [expr {$yc + 6}]
@@ -280,12 +285,7 @@ for {set k 0} {$k <= 16} {incr k} {
         diode $x $yr 40.0
     }
 }
-foreach xd [list -$xnd $xnd] {
-    foreach dx {-9.38 0 9.38} {
-        diode [expr {$xd + $dx}] $yr 40.0
-        v2strip [expr {$xd + $dx}] [expr {$yr + 15}]
-    }
-}
+dummies [list -$xnd $xnd] {-9.38 0 9.38} $yr 40.0 [expr {$yr + 15}]
 set xnr 97.0
 ring 0 $yr [expr {2 * $xnr}] 85.0 p
 bus [expr {-$xnr - 1.5}] [expr {$xnr + 1.5}] [expr {$yr + 15}]

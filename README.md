@@ -25,62 +25,79 @@ reciprocal counter times a whole number of periods against a 10 MHz clock.
 One block a file: `cir/` holds the hand-written SPICE subcircuits (`cir/channel.sp` is the level
 above them, included by the benches), `rtl/` the counter, `tb/` its self-checking Icarus bench,
 `benches/` the ngspice decks and the measurement script, `signoff/` the sign-off configuration and
-the list of what is still open, `doc/` the design notes and the review table.
+the list of what is still open, `doc/` the design notes, the review table and the crossings,
+`layout/` the Magic Tcl scripts of the drawn mirror and oscillator core.
 
 ## Results
 
-Figures from `signoff run signoff/jujora.toml` of this tree (a clean clone, `.ci/run`), all
-**schematic** (no block is drawn yet: every cell is simulated from its SPICE netlist with estimated
-wire loads), except the logic rows (Icarus) and the model rows (not built). Corners: tt (3.3 V,
-27 C), ss_cold (ss, 2.7 V, -40 C, passives wcs), ff_hot (ff, 3.6 V, 85 C, passives bcs). The
-sign-off's verdict is SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
+Figures from the clean-clone run of this tree (`.ci/run`, which runs `signoff run` on
+signoff/jujora.toml, signoff/mirror.toml and signoff/osc_core.toml). Views: **extracted** means
+that the bench simulated the drawn mirror and oscillator core from their extracted layouts
+(capacitance only, `make extract`), every other block from its SPICE netlist; **schematic** means
+that the bench holds neither drawn block and simulated its blocks from their SPICE netlists. Every
+bench that holds the mirror or the core (top, trim, supply, tempco, idd, the start-up benches,
+core, core_start, channel_change, mirror, v2i_loop, v2i_offset, v2i_drive) simulates them
+extracted. The logic rows run in Icarus; the model rows are not built. Corners: tt (3.3 V, 27 C),
+ss_cold (ss, 2.7 V, -40 C, passives wcs), ff_hot (ff, 3.6 V, 85 C, passives bcs). The sign-off's
+verdict is SIGNOFF OPEN: everything that fails stands in `signoff/pending`.
 
 The specification's rows:
 
-| row | what | limit | tt | ss_cold | ff_hot | bench | status |
+| row | what | limit | tt | ss_cold | ff_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | resistance read at 10 kOhm through the mux, untrimmed, counter through d_cosim | +-5 % | +4.4 % |  |  | top | met |
-| function_all | the same conversion at every corner | +-20 % | +4.4 % | +15.2 % | -6.3 % | top | met |
-| trim_error | error at 10 k and 100 k after a two-point trim at 1 k and 1 M | <= 1 % | 0.93 % | 0.82 % | **1.52 %** | trim | **missed at ff_hot** (pending) |
-| trim_error_mismatch | the same, 5 fixed-seed mismatch samples | <= 1 % | 0.89..0.94 % |  |  | trim | met |
-| leakage | off-channel and pad leakage into the selected input | <= 0.5 nA |  |  | 0.036 nA | leakage | met |
-| supply_sensitivity | period change at 100 k over 2.7..3.6 V | <= 0.5 % | 0.24 % | 0.13 % | 0.48 % | supply | met |
-| temperature_drift | untrimmed period change at 100 k, -40..85 C | <= 1 % | 0.13 % | 0.25 % | 0.21 % | tempco | met |
-| temperature_drift_mismatch | the same, 5 fixed-seed mismatch samples | <= 1 % | 0.25..0.65 % |  |  | tempco | met |
-| v2i_offset_sigma | V2I offset, 1 sigma of 30 samples | <= 2 mV | 0.57 mV |  |  | v2i_offset | met |
-| supply_current | VDD current at 3.3 V, 27 C, 100 kOhm | <= 1 mA | 0.415 mA |  |  | idd | met |
-| v2i_stability | V2I loop phase margin, worst over 1 k..1 M | >= 60 deg | 69.1 | 73.8 | 63.4 | v2i_loop | met |
-| integrator_stability | integrator OTA phase margin | >= 60 deg | 64.0 | 64.8 | 62.7 | integ_loop | met |
-| dump_stability | dump follower phase margin, sourcing and sinking | >= 60 deg | 73.7 | 61.9 | 75.4 | dump_loop | met |
-| startup | end of a slow supply ramp to a period within 1 %, 10 kOhm | <= 100 us | 28.2 us | 37.8 us | 14.4 us | startup | met |
+| function_tt | resistance read at 10 kOhm through the mux, untrimmed, counter through d_cosim | +-5 % | FT |  |  | top, extracted | MFT |
+| function_all | the same conversion at every corner | +-20 % | FT | FS | FF | top, extracted | met |
+| trim_error | error at 10 k and 100 k after a two-point trim at 1 k and 1 M | <= 1 % | 0.065 % | 0.170 % | 0.679 % | trim, extracted | met |
+| trim_error_mismatch | the same, 5 fixed-seed mismatch samples | <= 1 % | 0.056..0.102 % |  |  | trim, extracted | met |
+| leakage | off-channel and pad leakage into the selected input | <= 0.5 nA |  |  | 0.036 nA | leakage, schematic | met |
+| supply_sensitivity | period change at 100 k over 2.7..3.6 V | <= 0.5 % | 0.185 % | 0.092 % | 0.381 % | supply, extracted | met |
+| temperature_drift | untrimmed period change at 100 k, -40..85 C | <= 1 % | 0.119 % | 0.008 % | 0.404 % | tempco, extracted | met |
+| temperature_drift_mismatch | the same, 5 fixed-seed mismatch samples | <= 1 % | 0.052..0.266 % |  |  | tempco, extracted | met |
+| v2i_offset_sigma | V2I offset, 1 sigma of 30 samples | <= 2 mV | 0.564 mV |  |  | v2i_offset, extracted | met |
+| supply_current | VDD current at 3.3 V, 27 C, 100 kOhm | <= 1 mA | 0.346 mA |  |  | idd, extracted | met |
+| v2i_stability | V2I loop phase margin, worst over 1 k..1 M | >= 60 deg | 69.1 | 73.9 | 63.4 | v2i_loop, extracted | met |
+| integrator_stability | integrator OTA phase margin | >= 60 deg | 63.5 | 64.4 | 62.3 | integ_loop, schematic | met |
+| dump_stability | dump follower phase margin, sourcing and sinking | >= 60 deg | 73.7 | 62.0 | 75.5 | dump_loop, schematic | met |
+| startup | end of a slow supply ramp to a period within 1 %, 10 kOhm | <= 100 us | 32.8 us | 37.5 us | 13.3 us | startup, extracted | met |
 | conversion_spread | 1-sigma spread of a 250 ms conversion (model, .noise) | <= 0.02 % |  |  |  | model | **not built** (pending) |
 | model_agreement | model against transistors at 10 kOhm | <= 0.5 % |  |  |  | model | **not built** (pending) |
 | stretch_100ohm | error after the trim down to 100 Ohm (model; stretch) | <= 1 % |  |  |  | model | not built; gates nothing |
-| logic_bench | failed checks of the counter's self-checking bench (Icarus) | 0 | 0 |  |  | logic | met |
-| logic_reset | outputs unknown after reset (Icarus) | 0 | 0 |  |  | logic | met |
-| flow_violations, flow_setup, flow_hold | the counter through the stock OpenROAD flow | 0, >= 0 ns |  |  |  | flow | **not built** (pending) |
+| logic_bench | failed checks of the counter's self-checking bench | 0 | 0 |  |  | logic, Icarus | met |
+| logic_reset | outputs unknown after reset | 0 | 0 |  |  | logic, Icarus | met |
+| flow_violations, flow_setup, flow_hold | the logic through the stock OpenROAD flow | 0, >= 0 ns |  |  |  | flow | **not built** (pending) |
 
 The project's own rows (from the design review, `doc/design_review.rst`):
 
-| row | what | limit | tt | ss_cold | ff_hot | bench | status |
+| row | what | limit | tt | ss_cold | ff_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|
-| comparator_delay_slope | 4 x [td(0.2 V/us) - td(2 V/us)] | <= 10 ns | **52.9 ns** | **57.2 ns** | **49.0 ns** | comparator | **missed** (pending) |
-| comparator_hysteresis | static hysteresis | <= 1.5 mV | 1.10 mV | 0.92 mV | 0.93 mV | comparator | met |
-| core_period | osc_core at 10 kOhm against alpha R | +-3 % | **+4.37 %** |  |  | core | **missed** (pending) |
-| core_start_ramp, _period, _watchdog | core from EN: highest ramp, first period, first edge at 1 M | <= 1.6 V, <= 10 %, <= 500 us | 1.32 V / 0.004 % / 126 us | 1.34 V / 0.001 % / 152 us | 1.31 V / 0.009 % / 108 us | core_start | met |
-| channel_change | 1 k -> 1 M: mirror output within 1 % | <= 500 us | 57.3 us | 58.5 us | 56.6 us | channel_change | met |
-| startup_fast, startup_gate_high | fast ramp; fast ramp with the pass gate at VDD | <= 100 us | 28.2 / 28.2 us | 37.8 / 37.8 us | 14.4 / 14.4 us | startup_* | met |
-| v2i_release, v2i_hold_gate | pad error with the hold released; gate with EN low | <= 1 mV, <= 50 mV | 0.047 / 0.0001 mV | 0.028 / 0.0000 mV | 0.29 / 0.0007 mV | v2i_hold | met |
-| v2i_slew, v2i_short, v2i_ring | gate slew; shorted pad; peak after 1 M -> 1 k | >= 1 V/us, <= 0.5 mA, <= 0.5 mA | 1.78 / 0.27 / 0.20 | 1.10 / 0.16 / 0.20 | 2.44 / 0.38 / 0.20 | v2i_drive | met |
-| mirror_bow | ratio bow at 10 k and 100 k | <= 0.15 % | 0.013 % | 0.005 % | 0.027 % | mirror | met |
-| lshift_dn_high, lshift_dn_low | OSC_D high and low time at 2.2 MHz | >= 150 ns | 227.5 / 227.1 ns | 227.7 / 226.9 ns | 227.4 / 227.1 ns | lshift | met |
-| counter_cosim | counter through d_cosim on a known 200 kHz OSC | +-0.5 % | 0 % | 0 % | 0 % | cosim | met |
+| comparator_delay_slope | 4 x [td(0.2 V/us) - td(2 V/us)] | <= 10 ns | 5.95 ns | 6.25 ns | 6.10 ns | comparator, schematic | met |
+| comparator_hysteresis | static hysteresis | <= 1.5 mV | 0.57 mV | 0.53 mV | 0.63 mV | comparator, schematic | met |
+| comparator_current | one comparator's current, largest over its trip | <= 100 uA | 63.5 uA | 36.7 uA | 93.5 uA | comparator, schematic | met |
+| comparator_powerdown | one comparator with ENH low | <= 1000 nA | 2.0 nA | 1.4 nA | 3.6 nA | comparator, schematic | met |
+| integrator_gain | OTA gain, least of VCM and the ramp 0.1 V beyond each threshold | >= 60 dB | 65.4 dB | 65.6 dB | 64.3 dB | integ_loop, schematic | met |
+| core_period | osc_core at 10 kOhm against alpha R | +-3 % | **+4.64 %** |  |  | core, extracted | **missed** (pending) |
+| core_start_ramp, _period, _watchdog | core from EN: highest ramp, first period, first edge at 1 M | <= 1.6 V, <= 10 %, <= 500 us | 1.323 V / 0.0003 % / 124 us | 1.318 V / 0.006 % / 135 us | 1.327 V / 0.006 % / 113 us | core_start, extracted | met |
+| channel_change | 1 k -> 1 M: the mirror's currents within 1 % | <= 500 us | 111 us | 57 us | 154 us | channel_change, extracted | met |
+| startup_fast, startup_gate_high | fast ramp; fast ramp with the pass gate at VDD | <= 100 us | 32.8 / 32.8 us | 37.5 / 37.4 us | 13.3 / 13.3 us | startup_*, extracted | met |
+| v2i_release, v2i_hold_gate | pad error with the hold released; gate with EN low | <= 1 mV, <= 50 mV | 0.047 / 0.0001 mV | 0.028 / 0.0000 mV | 0.29 / 0.0007 mV | v2i_hold, schematic | met |
+| v2i_slew, v2i_short, v2i_ring | gate slew; shorted pad; peak after 1 M -> 1 k | >= 1 V/us, <= 0.5 mA, <= 0.5 mA | 1.77 / 0.27 / 0.20 | 1.10 / 0.16 / 0.20 | 2.42 / 0.38 / 0.20 | v2i_drive, extracted | met |
+| mirror_bow | ratio bow at 10 k and 100 k | <= 0.15 % | 0.056 % | 0.046 % | 0.055 % | mirror, extracted | met |
+| mirror_mismatch | ratio error the period sees, sigma of 5 samples | <= 0.4 % | 0.174 % |  |  | mirror, extracted | met |
+| lshift_dn_high, lshift_dn_low | OSC_D high and low time at 2.2 MHz | >= 150 ns | 227.5 / 227.1 ns | 227.7 / 226.9 ns | 227.4 / 227.1 ns | lshift, schematic | met |
+| counter_cosim | counter through d_cosim on a known 200 kHz OSC | +-0.5 % | 0 % | 0 % | 0 % | cosim, schematic | met |
+
+The drawn blocks, each in a configuration of its own (kind analog): the mirror
+(`layout/mirror.tcl`, MA um2; DRC zero, LVS match, bow MB extracted with no rshunt,
+`signoff/mirror.toml`: SIGNOFF PASS) and the oscillator core (`layout/osc_core.tcl`, OA um2; DRC
+zero, LVS match, core_period +4.64 % extracted, `signoff/osc_core.toml`: SIGNOFF OPEN). Pictures:
+`doc/mirror_layout.png`, `doc/osc_core_layout.png`. The blocks at the crossings of supply,
+temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI).
 
 ## Set-up and use
 
 The project needs, on the machine: `signoff` (the sign-off command), ngspice 45 (with XSPICE's
-d_cosim and its Icarus bridge ivlng.so), Icarus Verilog 13, Python 3 and GNU make, and the IHP
-SG13G2 kit under `$PDK_ROOT`. `signoff` judges every row of the specification; its last line is
+d_cosim and its Icarus bridge ivlng.so), Icarus Verilog 13, Magic, Netgen and KLayout (the drawn
+blocks), Python 3 and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every row of the specification; its last line is
 the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that fails stands
 in `signoff/pending`).
 

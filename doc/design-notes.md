@@ -293,6 +293,16 @@ that return within 1 us passed over by measure.py; the bench now also covers the
 stopped at ff_hot with 'timestep too small' at node vref at the first comparator trip at 1 MOhm
 (three variants of the units); trtol = 1 in the bench let it through (schematic, ff_hot).
 
+**The top bench ran out of its time-out with the extracted core.** A top run took 295 s alone
+and 296 s under a full machine (against about 180 s with the schematic core); in a clean-clone
+run the tt and ff_hot runs passed the bench's 5 minutes and gave no figure. The whole-channel
+benches have a 10-minute time-out.
+
+**function_all at ss_cold, in parts (design review R23).** Untrimmed at 10 kOhm: Cint at wcs is
++10 %; the core's offset T - alpha R is 285 ns (core bench at ss_cold, extracted: +15.7 % in
+all); the top bench's reading adds the V2I, the mux and the count's one-clock quantisation
+(0.4 % at the bench's 25 us gate).
+
 **d_cosim reported 'time reversal in Icarus Shim VPI'** (13 times in a 110 us top run, tt): the
 analog solver stepped back 1..9 ns after the logic had advanced to a clock edge, and signoff voids a
 run with an error. The counter has no delays of its own and samples every input on a 100 ns
