@@ -98,14 +98,14 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        mirror device and a cascode, so each output sees Vsd = Vsg at every current.
      - project row mirror_bow (``mirror``); signoff/mirror.toml's mirror_bow
      - 0.056 / 0.046 / 0.055 % extracted (the simulator's rshunt, C2); the drawn mirror alone
-       MB
+       0.0015 / 0.0022 / 0.0074 % (no rshunt)
    * - R11
      - The benches as planned would not fit a 30-minute CI.
      - budget
      - A 25 us gate code for benches; trim from a settled state, two whole periods a point; the
        extracted blocks with their fingers merged (C2).
      - the CI run
-     - CI_TIME; the longest runs trim (up to 400 s) and top (296 s) under a full machine,
+     - the whole sign-off in 27.4 minutes on 8 cores (.ci/run on a clean clone); the longest runs trim (up to 400 s) and top (296 s) under a full machine,
        with a 10-minute time-out (C5)
    * - R12
      - The period's offset moves with the ramp: +0.81 % at 10 k after the trim, from the
@@ -130,7 +130,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - The bench gate code 00 has a 50 us settling wait beside the 0.5 ms of use; the top bench
        gives the counter a digital clock (N3) and runs at reltol 1e-3.
      - ``top`` (rows function_tt, function_all)
-     - function_tt FT at tt, extracted; a top run 296 s under a full machine
+     - function_tt +4.8 % at tt, extracted; a top run 296 s under a full machine
    * - R15
      - The V2I never released the pass gate: BD at 48..109 mV, no sensor current at any corner.
      - stops
@@ -161,7 +161,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - A hysteresis current of IB/67 switched at DA by Z: h = 2 Ih / gm of the pair, a ratio to
        the pair's tail (0.54..0.62 mV from -40 to 85 C at tt, scratch runs of the comparator bench).
      - project row comparator_hysteresis at the three corners; ``doc/crossings.md``
-     - 0.57 / 0.53 / 0.63 mV, schematic; XHYST at the crossings
+     - 0.57 / 0.53 / 0.63 mV, schematic; 0.54..0.61 mV at the six crossings (``doc/crossings.md``)
    * - R19
      - Each comparator draws 90..187 uA against a 100 uA budget.
      - budget
@@ -197,7 +197,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        at 10 k 285 ns (core bench at ss_cold: +15.7 %, extracted); the rest V2I, mux and the
        count's one-clock quantisation.
      - row function_all (``top``)
-     - FT / FS / FF, extracted
+     - +4.8 / +15.6 / -6.3 %, extracted
    * - C1
      - A 1 ms EN drop during a 2.5 ms conversion: OSC stops and restarts inside the 2 ms
        watchdog, and a counter without EN gives a 17 kOhm reading with good status; without a
@@ -216,7 +216,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        wiring capacitor kept) for the whole channel; signoff/mirror.toml judges the drawn mirror
        with no rshunt (operating points only).
      - project row mirror_bow (extracted, merged); signoff/mirror.toml
-     - 0.056 / 0.046 / 0.055 %; MB
+     - 0.056 / 0.046 / 0.055 %; 0.0015 / 0.0022 / 0.0074 % alone
    * - C3
      - channel_change lost its figure with the drawn mirror (a device-name probe, renumbered on
        extraction); the mirror's output pins carry 15 ns switching spikes; with the larger units the
@@ -235,14 +235,14 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        inverter over CH): +4.64 %. Raising its inverters' current to 10 uA gave +5.58 % but
        105 uA at ff_hot (not kept).
      - row function_tt (``top``); project row core_period
-     - function_tt FT, core_period +4.64 % (pending), extracted
+     - function_tt +4.8 %, core_period +4.64 % (pending), extracted
    * - C5
      - With the extracted core the top bench took 296 s under a full machine and ran out of its
        5-minute time-out at tt and ff_hot in a clean-clone run.
      - stops
      - A 10-minute time-out for the whole-channel benches (a simulator limit, no gate).
      - the CI run
-     - CI_TIME
+     - top ran at every corner (4.8 / 15.6 / -6.3 %); .ci/run 27.4 minutes
    * - N1
      - The core draws 98 uA (tt) and 320 uA (ff_hot) with EN low: each comparator's diode-inverter
        load holds its node Y at mid-supply with no bias.
@@ -266,7 +266,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - A digital 10 MHz clock in the top bench (the cosim bench keeps the analog clock); the
        counter's time precision is 10 ns.
      - rows function_tt (``top``), counter_cosim (``cosim``)
-     - counter_cosim 0 % at each corner; function_tt FT, extracted
+     - counter_cosim 0 % at each corner; function_tt +4.8 %, extracted
    * - N4
      - The start-up transient stopped at the first comparator trip at reltol 1e-3, and with EN
        high while both supplies ramped.

@@ -30,7 +30,7 @@ the list of what is still open, `doc/` the design notes, the review table and th
 
 ## Results
 
-Figures from the clean-clone run of this tree (`.ci/run`, which runs `signoff run` on
+Figures from the clean-clone run of this tree (`.ci/run`, 27.4 minutes on 8 cores, which runs `signoff run` on
 signoff/jujora.toml, signoff/mirror.toml and signoff/osc_core.toml). Views: **extracted** means
 that the bench simulated the drawn mirror and oscillator core from their extracted layouts
 (capacitance only, `make extract`), every other block from its SPICE netlist; **schematic** means
@@ -45,8 +45,8 @@ The specification's rows:
 
 | row | what | limit | tt | ss_cold | ff_hot | bench, view | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | resistance read at 10 kOhm through the mux, untrimmed, counter through d_cosim | +-5 % | FT |  |  | top, extracted | MFT |
-| function_all | the same conversion at every corner | +-20 % | FT | FS | FF | top, extracted | met |
+| function_tt | resistance read at 10 kOhm through the mux, untrimmed, counter through d_cosim | +-5 % | +4.8 % |  |  | top, extracted | met |
+| function_all | the same conversion at every corner | +-20 % | +4.8 % | +15.6 % | -6.3 % | top, extracted | met |
 | trim_error | error at 10 k and 100 k after a two-point trim at 1 k and 1 M | <= 1 % | 0.065 % | 0.170 % | 0.679 % | trim, extracted | met |
 | trim_error_mismatch | the same, 5 fixed-seed mismatch samples | <= 1 % | 0.056..0.102 % |  |  | trim, extracted | met |
 | leakage | off-channel and pad leakage into the selected input | <= 0.5 nA |  |  | 0.036 nA | leakage, schematic | met |
@@ -87,8 +87,8 @@ The project's own rows (from the design review, `doc/design_review.rst`):
 | counter_cosim | counter through d_cosim on a known 200 kHz OSC | +-0.5 % | 0 % | 0 % | 0 % | cosim, schematic | met |
 
 The drawn blocks, each in a configuration of its own (kind analog): the mirror
-(`layout/mirror.tcl`, MA um2; DRC zero, LVS match, bow MB extracted with no rshunt,
-`signoff/mirror.toml`: SIGNOFF PASS) and the oscillator core (`layout/osc_core.tcl`, OA um2; DRC
+(`layout/mirror.tcl`, 112,870 um2; DRC zero, LVS match, bow 0.0015 / 0.0022 / 0.0074 % extracted with no rshunt,
+`signoff/mirror.toml`: SIGNOFF PASS) and the oscillator core (`layout/osc_core.tcl`, 55,624 um2; DRC
 zero, LVS match, core_period +4.64 % extracted, `signoff/osc_core.toml`: SIGNOFF OPEN). Pictures:
 `doc/mirror_layout.png`, `doc/osc_core_layout.png`. The blocks at the crossings of supply,
 temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI).
