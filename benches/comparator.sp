@@ -226,28 +226,8 @@ if dl > dh
   let dtd4_ns = dl
 end
 let hyst_mv = 1e3 * ($trhr - $trhf)
-let idd_ua = 1e6 * $i1
-if 1e6 * $i2 > idd_ua
-  let idd_ua = 1e6 * $i2
-end
-if 1e6 * $i3 > idd_ua
-  let idd_ua = 1e6 * $i3
-end
-if 1e6 * $i4 > idd_ua
-  let idd_ua = 1e6 * $i4
-end
-if 1e6 * $i5 > idd_ua
-  let idd_ua = 1e6 * $i5
-end
-if 1e6 * $i6 > idd_ua
-  let idd_ua = 1e6 * $i6
-end
-if 1e6 * $i7 > idd_ua
-  let idd_ua = 1e6 * $i7
-end
-if 1e6 * $i8 > idd_ua
-  let idd_ua = 1e6 * $i8
-end
+compose iall values $i1 $i2 $i3 $i4 $i5 $i6 $i7 $i8
+let idd_ua = 1e6 * vecmax(iall)
 let ioff_h_na = -1e9 * $ioh
 let ioff_l_na = -1e9 * $iol
 let ioff_na = ioff_h_na
