@@ -29,9 +29,9 @@ VS1S sel1_s 0 PWL(0 0 5u 0 5.002u {vddd})
 RSEL1 sel1_s sel1 1k
 .save i(v.xch.vmvdd) i(v.xch.vmvss)
 .control
-* trtol = 1 (default 7): with it the run passes the comparator trips at 1 MOhm at ff_hot, where
-* it stopped with 'timestep too small' at node vref (schematic)
-option trtol=1
+* ngspice's default trtol (7): the schematic core needed trtol = 1 at ff_hot (it stopped with
+* 'timestep too small' at node vref); with the extracted core the three corners run through with
+* the default and give the settling times that trtol = 1 gave (111 / 57 / 154 us)
 tran 0.2u 700u 0 0.2u
 let ivdd = abs(i(v.xch.vmvdd))
 let ivss = abs(i(v.xch.vmvss))

@@ -8,7 +8,7 @@ comparator: trip delay against ramp slope, hysteresis, current and power-down of
 * inverter that makes SETB, the lower OUT the latch's RSTB input (1.5u/1u), each with 6 fF of wire.
 * ENH (VDD level through 1 kOhm) drives the bias block and both comparators. The bias block and
 * each comparator have their own supply source, so that their currents can be read.
-* Static trip points: DC sweeps of INP in 20 uV steps over +-80 mV, up and down (each branch
+* Static trip points: DC sweeps of INP in 100 uV steps over +-80 mV, up and down (each branch
 * holds its state), then in 1 uV steps from 2 mV before the trip found to 0.2 mV past it (the
 * start is outside the hysteresis, so the sweep begins on the right branch).
 * td(s): from INP passing its static trip point to OUT passing VDD/2, for ramps of
@@ -74,7 +74,7 @@ VHALF half 0 {vdd/2}
 op
 let th = v(half)
 set thv = $&th
-dc vrh 1.22 1.38 20u
+dc vrh 1.22 1.38 100u
 meas dc trh_r when v(outh)=$thv rise=1
 let ic = -i(vddh) - i(vddb) / 5
 let im = vecmax(ic)
@@ -87,7 +87,7 @@ set trhr = $&trh_r
 let ic = -i(vddh) - i(vddb) / 5
 let im = vecmax(ic)
 set i5 = $&im
-dc vrh 1.38 1.22 -20u
+dc vrh 1.38 1.22 -100u
 meas dc trh_f when v(outh)=$thv fall=1
 let ic = -i(vddh) - i(vddb) / 5
 let im = vecmax(ic)
@@ -100,7 +100,7 @@ set trhf = $&trh_f
 let ic = -i(vddh) - i(vddb) / 5
 let im = vecmax(ic)
 set i6 = $&im
-dc vrl 0.72 0.88 20u
+dc vrl 0.72 0.88 100u
 meas dc trl_r when v(outl)=$thv rise=1
 let ic = -i(vddl) - i(vddb) / 5
 let im = vecmax(ic)
@@ -113,7 +113,7 @@ set trlr = $&trl_r
 let ic = -i(vddl) - i(vddb) / 5
 let im = vecmax(ic)
 set i7 = $&im
-dc vrl 0.88 0.72 -20u
+dc vrl 0.88 0.72 -100u
 meas dc trl_f when v(outl)=$thv fall=1
 let ic = -i(vddl) - i(vddb) / 5
 let im = vecmax(ic)

@@ -8,13 +8,11 @@ tempco: untrimmed period at 100 kOhm from -40 to 85 C
 .include $ROOT/benches/settled.inc
 .save v(osc_d) v(half)
 .control
-* trtol = 1 (ngspice's default is 7): smaller steps through each comparator trip; without it the
-* transient stopped with 'timestep too small' at a trip at ff_hot (100 kOhm and 1 MOhm); set after
-* each reset
+* ngspice's default trtol (7): with the extracted core the three corners run through and give
+* the drifts that trtol = 1 gave (0.119 / 0.008 / 0.404 %), with fewer steps at each trip
 shell rm -f periods.txt
 foreach t -40 27 85
   reset
-  option trtol=1
   option temp = $t
   * 3.2 periods of alpha R = 50 us at 100 kOhm: the partial period and two whole ones
   tran 0.4u 160u 0 0.4u

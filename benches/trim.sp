@@ -11,9 +11,10 @@ trim: relative error at 10 kOhm and 100 kOhm after a two-point trim at 1 kOhm an
 .include $ROOT/benches/settled.inc
 .save v(osc_d) v(half)
 .control
-* trtol = 1 (ngspice's default is 7): smaller steps through each comparator trip; without it the
-* transient stopped with 'timestep too small' at a trip at ff_hot (100 kOhm and 1 MOhm); set after
-* each reset
+* trtol = 1 (ngspice's default is 7) at 1 MOhm only: smaller steps through each comparator trip;
+* without it the 1 MOhm run stops with 'timestep too small' at node vdd at ss_cold (extracted core).
+* At the other resistances the default gives the same periods within 0.01 % (tt) in 57 % of the
+* time. Set after the reset, which clears it.
 shell rm -f periods.txt
 * sensor on each input: IN0 1 k, IN1 10 k, IN2 100 k, IN3 1 M
 let k = 0
@@ -23,7 +24,9 @@ foreach r 1e3 1e4 1e5 1e6
   alterparam s1 = $&s1v
   alterparam s0 = $&s0v
   reset
-  option trtol=1
+  if $r = 1e6
+    option trtol=1
+  end
   * 3.2 periods of alpha R = 0.5 ns/Ohm: the partial period and two whole ones, with room for a
   * period 25 % long (Cint +10 % at the slow corner), and 1.5 us for the loop's delays (a few
   * hundred ns a period, which matter at 1 kOhm)

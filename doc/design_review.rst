@@ -180,7 +180,10 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - The plan's formula left out the summing node's step 4 Cint / Gm (190 ns at 10 k).
      - plan
      - The formula carries it (``doc/design-notes.md``, and the core_period row's text); Gm
-       raised (R20); the comparator's delay shortened (R12).
+       raised (R20); the comparator's delay shortened (R12). Measured at a reversal of the
+       extracted core (10 k, tt): the step is 8.84 mV (Gm 0.45 mS), 88 ns a period; the
+       comparators and switching 120 ns. Not met after 4 attempts: it needs a comparator that
+       senses the voltage across Cint.
      - project row core_period (``core``, tt)
      - +4.64 % at tt, extracted (pending; +3.60 % schematic)
    * - R22

@@ -193,6 +193,25 @@ W/L 400) +4.37 %; the comparator redesigned +3.87 % (schematic) and the figure o
 below. The rest is the summing node's step and the latch; it trims out as a constant time (its
 change with the ramp is in the trim row), and the row stays pending with its best figure.
 
+**Where the drawn core's 232 ns go (10 kOhm, tt, extracted).** A copy of the core bench deck
+(the extracted core of `signoff sim signoff/osc_core.toml core`) with the ramp, SUM, the upper
+comparator's inner nodes and the switch phases saved at a 0.1..1 ns step, read at a reversal in
+the settled run: the ramp passes VH at 0; the comparator's first stage (DA - DB) crosses at 8.5 ns,
+Y at about 17 ns, Z (the inverter held to 5 uA) at 25 ns and OUT at 27 ns; P1 rises at 29 ns and
+P0 falls at 32 ns (the make-before-break overlap); the summing node then moves from VCM - 4.0 mV to
+VCM + 4.8 mV, an 8.84 mV step (Gm = 4 uA / 8.84 mV = 0.45 mS, the pair at gm/Id of 15 /V, in
+moderate inversion), which the ramp carries; the ramp is back at VH 100 ns after it passed it. Per
+period: the comparators and the switching 2 x 2 x 30 ns = 120 ns, the step 2 x 44 ns = 88 ns, the
+rest (the switches' charge spike, the overlap) about 24 ns. Meeting +-3 % (150 ns) takes about
+80 ns out of these. The integrator's pair at twice the width or at L = 0.5 um would reach gm/Id of
+about 19 /V and save about 18 ns (estimated from the inversion level, not simulated), and doubling
+its current breaks the OTA's 250 uA budget; the comparator's
+inverters at 10 uA broke its 100 uA row at ff_hot (above). What would reach it is a change of
+topology: a comparator that also senses SUM against VCM (a second input pair in its first stage,
+so that it compares the voltage across Cint, which has no step) and output inverters that are not
+current-limited once the linear stages have made the edge fast. The row stays pending with its
+best figure, +4.64 %.
+
 **The drawn core: the kit's rules.** Failures on the way to DRC zero and an LVS match
 (`signoff run signoff/osc_core.toml`): one 81.65 x 81.65 um MIM for Cint broke MIM.g (at most
 5625 um2 a MIM: Cint is two MIMs of 81.65 x 40.825 um in parallel, 163 um more perimeter); gate
