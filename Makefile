@@ -9,7 +9,7 @@
 #   make extract   the drawn blocks extracted (build/extracted/CELL.merged.spice) for the channel
 #   make pngs      the layout pictures in doc/ (generated from build/layout by layout/png.py)
 #   make crossings each block's shortest bench at the crossings beyond the three corners, once
-#                  (outside CI, about 20 minutes on 2 cores); writes doc/crossings.md
+#                  (outside CI, 30 minutes with CROSS_JOBS=3); writes doc/crossings.md
 
 SHELL := /bin/bash
 PYTHON ?= python3

@@ -39,6 +39,15 @@ def limit_text(spec):
     return f">= {lo:g} {unit}".strip()
 
 
+# Benches that hold a drawn block simulate its extracted netlist (the [[cell]] entries of
+# signoff/jujora.toml); signoff's netlist column names the view of the blocks that are not drawn.
+DRAWN_VIEW = {
+    "core": "extracted core and mirror, bias schematic",
+    "startup_fast": "extracted core and mirror, the rest schematic",
+    "mirror": "extracted mirror",
+}
+
+
 def met(spec, value):
     lo, hi = spec.get("min"), spec.get("max")
     return (lo is None or value >= lo) and (hi is None or value <= hi)
@@ -79,7 +88,8 @@ def main(argv):
                 continue
             if row in values:
                 value, netlist = values[row]
-                status = ("met" if met(spec, value) else "missed") + f" ({netlist})"
+                view = DRAWN_VIEW.get(spec["figure"].split(".")[0], netlist)
+                status = ("met" if met(spec, value) else "missed") + f" ({view})"
                 text = f"{value:g} {spec.get('unit', '')}".strip()
             else:
                 status, text = "no figure", "-"

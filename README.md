@@ -91,7 +91,9 @@ The drawn blocks, each in a configuration of its own (kind analog): the mirror
 `signoff/mirror.toml`: SIGNOFF PASS) and the oscillator core (`layout/osc_core.tcl`, 55,624 um2; DRC
 zero, LVS match, core_period +4.64 % extracted, `signoff/osc_core.toml`: SIGNOFF OPEN). Pictures:
 `doc/mirror_layout.png`, `doc/osc_core_layout.png`. The blocks at the crossings of supply,
-temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI).
+temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI:
+its last run met every row that names all corners at all six crossings; core_period, a typical-only
+row, reads -6.0 .. +15.7 % there, with the cap_cmim spread inside).
 
 ## Set-up and use
 

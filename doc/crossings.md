@@ -22,11 +22,11 @@ A row that was missed or gave no figure is listed under 'Missed' at the end.
 | integrator_gain | integ_loop.ota_gain_min_db | 67.2987 dB | >= 60 dB | met (schematic) |
 | lshift_dn_high | lshift.t_high_ns | 227.755 ns | >= 150 ns | met (schematic) |
 | lshift_dn_low | lshift.t_low_ns | 226.79 ns | >= 150 ns | met (schematic) |
-| mirror_bow | mirror.bow_pct | 0.0614242 % | <= 0.15 % | met (configured) |
-| core_period | core.period_err_pct | 18.9399 % | -3 .. 3 % | for information: the row names tt only |
+| mirror_bow | mirror.bow_pct | 0.0614242 % | <= 0.15 % | met (extracted mirror) |
+| core_period | core.period_err_pct | 15.7252 % | -3 .. 3 % | for information: the row names tt only |
 | v2i_release | v2i_hold.pad_err_mv | 0.0299 mV | <= 1 mV | met (schematic) |
 | v2i_hold_gate | v2i_hold.gate_off_mv | 5.29671e-05 mV | <= 50 mV | met (schematic) |
-| startup_fast | startup_fast.t_start_us | 32.272 us | <= 100 us | met (schematic) |
+| startup_fast | startup_fast.t_start_us | 31.7632 us | <= 100 us | met (extracted core and mirror, the rest schematic) |
 
 ## ss_hot_2v7: ss, 85 C, 2.7 V (ss_cold at 85 C)
 
@@ -43,11 +43,11 @@ A row that was missed or gave no figure is listed under 'Missed' at the end.
 | integrator_gain | integ_loop.ota_gain_min_db | 62.5509 dB | >= 60 dB | met (schematic) |
 | lshift_dn_high | lshift.t_high_ns | 227.626 ns | >= 150 ns | met (schematic) |
 | lshift_dn_low | lshift.t_low_ns | 226.919 ns | >= 150 ns | met (schematic) |
-| mirror_bow | mirror.bow_pct | 0.0455174 % | <= 0.15 % | met (configured) |
-| core_period | core.period_err_pct | 17.2087 % | -3 .. 3 % | for information: the row names tt only |
+| mirror_bow | mirror.bow_pct | 0.0455174 % | <= 0.15 % | met (extracted mirror) |
+| core_period | core.period_err_pct | 15.3004 % | -3 .. 3 % | for information: the row names tt only |
 | v2i_release | v2i_hold.pad_err_mv | 0.0946 mV | <= 1 mV | met (schematic) |
 | v2i_hold_gate | v2i_hold.gate_off_mv | 0.000142093 mV | <= 50 mV | met (schematic) |
-| startup_fast | startup_fast.t_start_us | 41.5728 us | <= 100 us | met (schematic) |
+| startup_fast | startup_fast.t_start_us | 41.0849 us | <= 100 us | met (extracted core and mirror, the rest schematic) |
 
 ## ff_hot_2v7: ff, 85 C, 2.7 V (ff_hot at 2.7 V)
 
@@ -64,11 +64,11 @@ A row that was missed or gave no figure is listed under 'Missed' at the end.
 | integrator_gain | integ_loop.ota_gain_min_db | 64.4109 dB | >= 60 dB | met (schematic) |
 | lshift_dn_high | lshift.t_high_ns | 227.364 ns | >= 150 ns | met (schematic) |
 | lshift_dn_low | lshift.t_low_ns | 227.181 ns | >= 150 ns | met (schematic) |
-| mirror_bow | mirror.bow_pct | 0.0401593 % | <= 0.15 % | met (configured) |
-| core_period | core.period_err_pct | -4.41411 % | -3 .. 3 % | for information: the row names tt only |
+| mirror_bow | mirror.bow_pct | 0.0401593 % | <= 0.15 % | met (extracted mirror) |
+| core_period | core.period_err_pct | -5.9703 % | -3 .. 3 % | for information: the row names tt only |
 | v2i_release | v2i_hold.pad_err_mv | 0.3987 mV | <= 1 mV | met (schematic) |
 | v2i_hold_gate | v2i_hold.gate_off_mv | 0.000462337 mV | <= 50 mV | met (schematic) |
-| startup_fast | startup_fast.t_start_us | 23.1421 us | <= 100 us | met (schematic) |
+| startup_fast | startup_fast.t_start_us | 22.8943 us | <= 100 us | met (extracted core and mirror, the rest schematic) |
 
 ## ff_cold_3v6: ff, -40 C, 3.6 V (ff_hot at -40 C)
 
@@ -85,11 +85,11 @@ A row that was missed or gave no figure is listed under 'Missed' at the end.
 | integrator_gain | integ_loop.ota_gain_min_db | 69.7019 dB | >= 60 dB | met (schematic) |
 | lshift_dn_high | lshift.t_high_ns | 227.354 ns | >= 150 ns | met (schematic) |
 | lshift_dn_low | lshift.t_low_ns | 227.191 ns | >= 150 ns | met (schematic) |
-| mirror_bow | mirror.bow_pct | 0.0611623 % | <= 0.15 % | met (configured) |
-| core_period | core.period_err_pct | -3.12301 % | -3 .. 3 % | for information: the row names tt only |
+| mirror_bow | mirror.bow_pct | 0.0611623 % | <= 0.15 % | met (extracted mirror) |
+| core_period | core.period_err_pct | -5.64019 % | -3 .. 3 % | for information: the row names tt only |
 | v2i_release | v2i_hold.pad_err_mv | 0.0252 mV | <= 1 mV | met (schematic) |
 | v2i_hold_gate | v2i_hold.gate_off_mv | 6.624e-05 mV | <= 50 mV | met (schematic) |
-| startup_fast | startup_fast.t_start_us | - | <= 100 us | no figure |
+| startup_fast | startup_fast.t_start_us | 20.8921 us | <= 100 us | met (extracted core and mirror, the rest schematic) |
 
 ## ss_pass_bcs: ss MOS, res and cap bcs, -40 C, 2.7 V
 
@@ -106,11 +106,11 @@ A row that was missed or gave no figure is listed under 'Missed' at the end.
 | integrator_gain | integ_loop.ota_gain_min_db | 67.3034 dB | >= 60 dB | met (schematic) |
 | lshift_dn_high | lshift.t_high_ns | 227.669 ns | >= 150 ns | met (schematic) |
 | lshift_dn_low | lshift.t_low_ns | 226.875 ns | >= 150 ns | met (schematic) |
-| mirror_bow | mirror.bow_pct | 0.0462285 % | <= 0.15 % | met (configured) |
-| core_period | core.period_err_pct | -3.15016 % | -3 .. 3 % | for information: the row names tt only |
+| mirror_bow | mirror.bow_pct | 0.0462285 % | <= 0.15 % | met (extracted mirror) |
+| core_period | core.period_err_pct | -5.53729 % | -3 .. 3 % | for information: the row names tt only |
 | v2i_release | v2i_hold.pad_err_mv | 0.0342 mV | <= 1 mV | met (schematic) |
 | v2i_hold_gate | v2i_hold.gate_off_mv | 4.23233e-05 mV | <= 50 mV | met (schematic) |
-| startup_fast | startup_fast.t_start_us | - | <= 100 us | no figure |
+| startup_fast | startup_fast.t_start_us | 26.7901 us | <= 100 us | met (extracted core and mirror, the rest schematic) |
 
 ## ff_pass_wcs: ff MOS, res and cap wcs, 85 C, 3.6 V
 
@@ -127,13 +127,12 @@ A row that was missed or gave no figure is listed under 'Missed' at the end.
 | integrator_gain | integ_loop.ota_gain_min_db | 64.4241 dB | >= 60 dB | met (schematic) |
 | lshift_dn_high | lshift.t_high_ns | 227.426 ns | >= 150 ns | met (schematic) |
 | lshift_dn_low | lshift.t_low_ns | 227.119 ns | >= 150 ns | met (schematic) |
-| mirror_bow | mirror.bow_pct | 0.0545548 % | <= 0.15 % | met (configured) |
-| core_period | core.period_err_pct | 17.2141 % | -3 .. 3 % | for information: the row names tt only |
+| mirror_bow | mirror.bow_pct | 0.0545548 % | <= 0.15 % | met (extracted mirror) |
+| core_period | core.period_err_pct | 15.117 % | -3 .. 3 % | for information: the row names tt only |
 | v2i_release | v2i_hold.pad_err_mv | 0.2394 mV | <= 1 mV | met (schematic) |
 | v2i_hold_gate | v2i_hold.gate_off_mv | 0.000709817 mV | <= 50 mV | met (schematic) |
-| startup_fast | startup_fast.t_start_us | 28.1507 us | <= 100 us | met (schematic) |
+| startup_fast | startup_fast.t_start_us | 27.8169 us | <= 100 us | met (extracted core and mirror, the rest schematic) |
 
 ## Missed
 
-- ff_cold_3v6: startup_fast (startup_fast.t_start_us) -, limit <= 100 us
-- ss_pass_bcs: startup_fast (startup_fast.t_start_us) -, limit <= 100 us
+None.
