@@ -78,7 +78,8 @@ def named(path):
 
 def open_lines(path):
     try:
-        return [line.strip() for line in open(path) if line.strip()]
+        with open(path) as f:
+            return [line.strip() for line in f if line.strip()]
     except OSError as error:
         raise BadInput(f"{path}: {error.strerror}") from None
 
