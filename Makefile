@@ -10,6 +10,8 @@
 #   make pngs      the layout pictures in doc/ (generated from build/layout by layout/png.py)
 #   make crossings each block's shortest bench at the crossings beyond the three corners, once
 #                  (outside CI, about 20 minutes on 2 cores); writes doc/crossings.md
+#   make datasheet doc/datasheet.md, its plots doc/datasheet_*.png and README.md's results table,
+#                  from the sign-off run in build/signoff/ (after `make test`; runs no simulation)
 
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -18,7 +20,7 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extract pngs convert test test-measure test-rtl logic-bench signoff crossings clean
+.PHONY: all rtl layout extract pngs convert test test-measure test-rtl logic-bench signoff crossings datasheet clean
 
 all: rtl
 
@@ -103,6 +105,16 @@ crossings: rtl
 	  "ff_cold_3v6=ff, -40 C, 3.6 V (ff_hot at -40 C)" \
 	  "ss_pass_bcs=ss MOS, res and cap bcs, -40 C, 2.7 V" \
 	  "ff_pass_wcs=ff MOS, res and cap wcs, 85 C, 3.6 V"
+
+# The datasheet reads the run of each configuration in build/signoff/ (the channel's first) and
+# fails on any missing or garbled file. RUN_LABEL names the run besides its folder (the commit it
+# ran on, for one); DATASHEET_CONFIGS narrows the configurations read.
+RUN_LABEL ?=
+DATASHEET_CONFIGS ?= signoff/jujora.toml $(filter-out signoff/jujora.toml,$(CONFIGS))
+
+datasheet:
+	$(PYTHON) doc/datasheet.py --run build/signoff $(if $(RUN_LABEL),--label "$(RUN_LABEL)") \
+	  $(DATASHEET_CONFIGS)
 
 clean:
 	rm -rf build
