@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the reviews of the channel's plan (R1..R11) and of its first cuts (R12..R23),
-each case found later (C1..C5, N1..N4), with its failing case, its severity, the fix or the reason for
+each case found later (C1..C8, N1..N4), with its failing case, its severity, the fix or the reason for
 none, and the bench, row or test that covers it with its figure now. Severity: *stops* (the
 channel does not work), *row* (a row of the specification fails), *budget* (a budget line is over,
 no row fails through it alone), *plan* (a wrong figure or formula in the plan).
@@ -246,6 +246,32 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - A 10-minute time-out for the whole-channel benches (a simulator limit, no gate).
      - the CI run
      - top ran at every corner (4.8 / 15.6 / -6.3 %); .ci/run 27.4 minutes
+   * - C6
+     - The clean-clone CI ran 27.4 minutes (1926 s in another run), near its 30: trim, tempco
+       and channel_change ran with trtol = 1 throughout (about 1.75 times the steps at each trip).
+     - budget
+     - trtol = 1 only where a run stopped without it (trim at 1 MOhm, ss_cold); the comparator's
+       coarse trip sweep at 100 uV a step. The same figures at every corner and sample.
+     - the CI run
+     - the jujora run's benches took about 10,200 core-seconds (11,870 before); .ci/run 26.8 minutes
+       with three other jobs on the machine
+   * - C7
+     - The counter_cosim row's OSC is exactly 50 CLK periods, so its figure is 0 % at every corner
+       and can't show the reciprocal count's one-clock quantisation.
+     - minor
+     - None in that bench: it checks the d_cosim link and the count's arithmetic (an edge lost or
+       counted twice is 20 %); the quantisation is checked by the logic bench's reference model
+       with OSC at CLK/2.5 and at 2.2 MHz.
+     - row counter_cosim (``cosim``); row logic_bench
+     - 0 % at each corner
+   * - C8
+     - signoff's own figure table (spec/values.csv) names the view 'schematic' for every row of the
+       whole-channel configuration, also for benches that simulate the extracted core and mirror.
+     - tool
+     - tool: the sign-off command's label, not changed here. The datasheet and README take each
+       bench's view from its run's netlist (cells.spice): extracted (mirror, osc_core).
+     - ``make datasheet``
+     - the views in doc/datasheet.md
    * - N1
      - The core draws 98 uA (tt) and 320 uA (ff_hot) with EN low: each comparator's diode-inverter
        load holds its node Y at mid-supply with no bias.
