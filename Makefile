@@ -1,10 +1,15 @@
-# Jujora: build the counter for the simulations, run a conversion, run the tests.
+# Jujora: build the logic for the simulations, run a conversion, run the tests and the flow.
 #
 #   make convert   the main job: the whole channel as transistors converts a 10 kOhm sensor at the
-#                  typical corner, the counter acting through d_cosim; prints r_err_pct
+#                  typical corner, its logic acting through d_cosim; prints r_err_pct
 #   make test      everything CI runs: measurement and logic tests, then `signoff run` on each
 #                  configuration in signoff/
-#   make rtl       the counter, compiled for Icarus and d_cosim (build/rtl/)
+#   make rtl       the counter, and the logic with the top bench's microcontroller, compiled for
+#                  Icarus and d_cosim (build/rtl/)
+#   make logic-bench  the logic's self-checking benches and reset tests in Icarus (the counter's
+#                  and jujora_digital's); prints failures and reset_x, summed over both
+#   make flow      jujora_digital through the stock OpenROAD flow (flow/run.sh, 2 cores, about
+#                  3 minutes; build/flow/); prints violations, setup and hold slack
 #   make layout    the drawn blocks: each layout/CELL.tcl run in Magic writes build/layout/CELL.gds
 #   make extract   the drawn blocks extracted (build/extracted/CELL.merged.spice) for the channel
 #   make pngs      the layout pictures in doc/ (generated from build/layout by layout/png.py)
@@ -18,15 +23,22 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extract pngs convert test test-measure test-rtl logic-bench signoff crossings clean
+.PHONY: all rtl layout extract pngs convert test test-measure test-rtl logic-bench flow signoff crossings clean
 
 all: rtl
 
-rtl: build/rtl/jujora_counter.vvp
+LOGIC_RTL := rtl/jujora_counter.sv rtl/jujora_regs.sv rtl/jujora_digital.sv
+
+rtl: build/rtl/jujora_counter.vvp build/rtl/jujora_top_host.vvp
 
 build/rtl/jujora_counter.vvp: rtl/jujora_counter.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $<
+
+# the logic with the top bench's microcontroller (an APB master), for benches/digital.inc
+build/rtl/jujora_top_host.vvp: $(LOGIC_RTL) tb/jujora_top_host.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s jujora_top_host -o $@ $^
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -65,18 +77,34 @@ build/rtl/jujora_counter_tb.vvp: rtl/jujora_counter.sv tb/jujora_counter_tb.sv
 	mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ $^
 
-test-rtl: build/rtl/jujora_counter_tb.vvp
-	$(VVP) -n $< | tee build/rtl/jujora_counter_tb.log
-	grep -q '^failures = ' build/rtl/jujora_counter_tb.log
+build/rtl/jujora_digital_tb.vvp: $(LOGIC_RTL) tb/jujora_digital_tb.sv
+	mkdir -p build/rtl
+	$(IVERILOG) -g2012 -s jujora_digital_tb -o $@ $^
 
-# The `logic` command bench of the sign-off: the counter's self-checking bench and reset test in
-# Icarus; prints only its figures (failures, reset_x) on stdout, each failed check on stderr, and
-# fails when the bench did not run to its end.
-logic-bench: build/rtl/jujora_counter_tb.vvp
-	$(VVP) -n $< > build/rtl/logic_bench.log
-	grep '^FAIL ' build/rtl/logic_bench.log >&2 || true
-	grep -E '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log
-	test $$(grep -cE '^(reset_x|failures) = [0-9]+$$' build/rtl/logic_bench.log) -eq 2
+LOGIC_BENCHES := jujora_counter_tb jujora_digital_tb
+
+test-rtl: logic-bench
+	cat $(LOGIC_BENCHES:%=build/rtl/%.log)
+
+# The `logic` command bench of the sign-off: the counter's self-checking bench (tb/jujora_counter_tb)
+# and the whole logic's around its reference model (tb/jujora_digital_tb), each with its reset test,
+# in Icarus (about 25 s). Prints only the figures on stdout, failures and reset_x summed over both
+# benches, and each failed check on stderr; fails when a bench did not run to its end (its one
+# `failures = N` and one `reset_x = N` line, or its closing line `logic bench NAME: end`, missing).
+logic-bench: $(LOGIC_BENCHES:%=build/rtl/%.vvp)
+	set -e; for b in $(LOGIC_BENCHES); do $(VVP) -n build/rtl/$$b.vvp > build/rtl/$$b.log; done
+	grep -h '^FAIL ' $(LOGIC_BENCHES:%=build/rtl/%.log) >&2 || true
+	for b in $(LOGIC_BENCHES); do \
+	  test $$(grep -cE '^failures = [0-9]+$$' build/rtl/$$b.log) -eq 1 && \
+	  test $$(grep -cE '^reset_x = [0-9]+$$' build/rtl/$$b.log) -eq 1 && \
+	  grep -qx "logic bench $$b: end" build/rtl/$$b.log || \
+	  { echo "logic-bench: $$b did not run to its end" >&2; exit 1; }; done
+	cat $(LOGIC_BENCHES:%=build/rtl/%.log) | awk '/^failures = [0-9]+$$/ {f += $$3} \
+	  /^reset_x = [0-9]+$$/ {x += $$3} END {print "failures = " f; print "reset_x = " x}'
+
+# The `flow` command bench of the sign-off: jujora_digital through the stock OpenROAD flow
+flow:
+	flow/run.sh
 
 signoff: rtl extract
 	set -e; for config in $(CONFIGS); do signoff run $$config; done; cat signoff/pending

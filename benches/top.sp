@@ -1,14 +1,18 @@
-top: the whole channel converts the 10 kOhm sensor, the counter acting through d_cosim
+top: the whole channel converts the 10 kOhm sensor, its logic acting through d_cosim
 * The channel as transistors (fixture.inc: mux, V2I, mirror, core, bias, level shifters; sensors
 * of 1 k, 10 k, 100 k and 1 M on IN0..IN3 with 20 pF at each pad; VREF, VH, VL through 10 kOhm,
-* VCM through 1 kOhm with 1 nF) and the counter (counter.inc, rtl/jujora_counter.sv in Icarus).
+* VCM through 1 kOhm with 1 nF) and its logic (digital.inc: rtl/jujora_digital.sv, the APB3
+* registers above the counter, in Icarus), which a microcontroller drives over APB
+* (tb/jujora_top_host.sv, the bench's, with fixed write times).
 * The supplies ramp up from 0 V in 2 us (every node starts at 0 V, uic: the operating point of the
-* whole channel with EN low did not converge at ss_cold); the microcontroller's logic (1 kOhm, 2 ns
-* edges at VDDD) requests channel 01 (IN1, 10 kOhm), raises EN at 3 us and start at 4 us with the
-* bench gate code 00. The counter holds SEL and drives the mux, waits 50 us after the last SEL
-* change or EN rise, drops one period and counts CLK over whole OSC periods through the 25 us
-* gate; it takes a digital 10 MHz clock (benches/clock_digital.inc). The counts
-* come out of the simulation; measure.py reading prints r_err_pct, the resistance read as
+* whole channel with EN low did not converge at ss_cold). The microcontroller enables the done
+* interrupt at 2 us, writes CTRL at 3 us (EN high, IN1 = 10 kOhm requested: the registers drive
+* the channel's EN, and the counter's held SEL its select, at VDDD through 1 kOhm with 2 ns edges)
+* and starts a conversion at 4 us on the bench gate code 00. The counter waits 50 us after the
+* last SEL change or EN rise, drops one period and counts CLK over whole OSC periods through the
+* 25 us gate; it takes a digital 10 MHz clock (benches/clock_digital.inc). On the done interrupt
+* the microcontroller reads STATUS, N_PER and N_CLK over APB and shows them on the nodes that
+* read_counts.inc reads; measure.py reading prints r_err_pct, the resistance read as
 * n_clk x 100 ns / (n_per x 0.5 ns/Ohm) against 10 kOhm, untrimmed, and fails on a status other
 * than ok.
 VDDS vdd_s 0 PWL(0 0 2u {vdd})
@@ -18,22 +22,10 @@ CVDD vdd 0 100p
 VDDDS vddd_s 0 PWL(0 0 2u {vddd})
 RVDDD vddd_s vddd 0.5
 CVDDD vddd 0 100p
-VENS en_s 0 PWL(0 0 3u 0 3.002u {vddd})
-REN en_s en 1k
-VSTS start_s 0 PWL(0 0 4u 0 4.002u {vddd})
-RST start_s start 1k
-VR1S sel_req1_s 0 0
-RR1 sel_req1_s sel_req1 1k
-VR0S sel_req0_s 0 PWL(0 0 2u {vddd})
-RR0 sel_req0_s sel_req0 1k
-VG1S gate1_s 0 0
-RG1 gate1_s gate1 1k
-VG0S gate0_s 0 0
-RG0 gate0_s gate0 1k
 .include $ROOT/benches/fixture.inc
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/clock_digital.inc
-.include $ROOT/benches/counter.inc
+.include $ROOT/benches/digital.inc
 .save v(half) v(osc_d)
 .control
 * ngspice's default reltol (1e-3) in place of the configuration's 1e-4: the reading is judged to

@@ -8,7 +8,8 @@
 // OSC at CLK/2.5; EN dropped for 1 ms during a 2.5 ms gate (no_osc, never a reading); SEL
 // requested while busy; a start held high; counts saturating; reset with every input unknown.
 // Prints one line for each failed check (`FAIL <case>: ...`), then `reset_x = N` (output bits
-// that were X or Z after reset) and `failures = N` (failed checks).
+// that were X or Z after reset) and `failures = N` (failed checks), and last
+// `logic bench jujora_counter_tb: end` (make logic-bench fails without it).
 
 `timescale 1ns/1ps
 
@@ -360,6 +361,7 @@ module jujora_counter_tb;
     $display("reset_x = %0d", reset_x);
     check(reset_x == 0, "reset", $sformatf("%0d output bits X or Z after reset", reset_x));
     $display("failures = %0d", failures);
+    $display("logic bench jujora_counter_tb: end");
     $finish;
   end
 

@@ -1,0 +1,5 @@
+# Global routing of jujora_digital's flow: the platform's signal layers, with 30 % of each layer's
+# capacity held back (the platform holds back 5 %)
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -19,14 +19,16 @@ reciprocal counter times a whole number of periods against a 10 MHz clock.
    osc_core = integ_ota + Cint 10 pF + comparator x2 + latch_steer + dump_buf ---> OSC (VDD)
  [bias] self-biased, EN ---> every OTA, comparator, follower
  SEL1:0, EN (1.2 V) --[lshift_up]--> mux4, bias, v2i     OSC --[lshift_dn]--> OSC_D (1.2 V)
- OSC_D, CLK, EN, SEL request --> [jujora_counter.sv, 1.2 V] --> held SEL, n_per, n_clk, done, status
+ OSC_D, CLK, APB3 --> [jujora_digital.sv, 1.2 V: registers + jujora_counter.sv] --> EN, held SEL, irq
 ```
 
 One block a file: `cir/` holds the hand-written SPICE subcircuits (`cir/channel.sp` is the level
-above them, included by the benches), `rtl/` the counter, `tb/` its self-checking Icarus bench,
-`benches/` the ngspice decks and the measurement script, `signoff/` the sign-off configuration and
-the list of what is still open, `doc/` the design notes, the review table and the crossings,
-`layout/` the Magic Tcl scripts of the drawn mirror and oscillator core.
+above them, included by the benches), `rtl/` the logic (the APB3 registers, the counter and the
+top that joins them), `tb/` their self-checking Icarus benches and the top bench's microcontroller,
+`benches/` the ngspice decks and the measurement script, `flow/` the script and configuration that
+take the logic through the stock OpenROAD flow, `signoff/` the sign-off configuration and the list
+of what is still open, `doc/` the design notes, the review table and the crossings, `layout/` the
+Magic Tcl scripts of the drawn mirror and oscillator core.
 
 ## Results
 
@@ -62,9 +64,9 @@ The specification's rows:
 | conversion_spread | 1-sigma spread of a 250 ms conversion (model, .noise) | <= 0.02 % |  |  |  | model | **not built** (pending) |
 | model_agreement | model against transistors at 10 kOhm | <= 0.5 % |  |  |  | model | **not built** (pending) |
 | stretch_100ohm | error after the trim down to 100 Ohm (model; stretch) | <= 1 % |  |  |  | model | not built; gates nothing |
-| logic_bench | failed checks of the counter's self-checking bench | 0 | 0 |  |  | logic, Icarus | met |
-| logic_reset | outputs unknown after reset | 0 | 0 |  |  | logic, Icarus | met |
-| flow_violations, flow_setup, flow_hold | the logic through the stock OpenROAD flow | 0, >= 0 ns |  |  |  | flow | **not built** (pending) |
+| logic_bench | failed checks of the logic's self-checking benches (the counter's, and jujora_digital's around its reference model) | 0 | 0 |  |  | logic, Icarus | met |
+| logic_reset | outputs and register reads unknown after reset | 0 | 0 |  |  | logic, Icarus | met |
+| flow_violations, flow_setup, flow_hold | jujora_digital through the stock OpenROAD flow: routing and DRC violations; worst setup and hold slack at the slow and fast corners, 5 % derate | 0, >= 0 ns | 0 / +9.71 ns / +0.10 ns |  |  | flow, routed layout | met (a `signoff sim` run, not yet a clean-clone run) |
 
 The project's own rows (from the design review, `doc/design_review.rst`):
 
@@ -93,18 +95,48 @@ zero, LVS match, core_period +4.64 % extracted, `signoff/osc_core.toml`: SIGNOFF
 `doc/mirror_layout.png`, `doc/osc_core_layout.png`. The blocks at the crossings of supply,
 temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI).
 
+## Logic
+
+The channel's logic (`rtl/jujora_digital.sv`, 1.2 V domain, CLK = PCLK = 10 MHz) is an APB3 slave
+(`rtl/jujora_regs.sv`) above the reciprocal counter (`rtl/jujora_counter.sv`). A microcontroller
+enables the channel and picks its input and gate code, starts a conversion, and reads the status
+and the two counts, R = n_clk x 100 ns / (n_per x 0.5 ns/Ohm) before the trim; the done interrupt
+`irq` tells it that a result is there. The logic drives the channel's EN (from CTRL.EN) and SEL
+(the counter's held select, which follows CTRL.CHAN only between conversions). No wait states
+(PREADY high); an undefined or unaligned address reads 0 with PSLVERR, and a write to a read-only
+register is ignored with PSLVERR. Its self-checking bench (`tb/jujora_digital_tb.sv`) checks every
+register read over APB against a reference model of the counter written in the bench, and runs a
+reset test (`make logic-bench`, with the counter's own bench: failures 0, reset_x 0, about 25 s).
+The top bench runs it in ngspice through d_cosim, driven over APB by a bench-side microcontroller
+(`tb/jujora_top_host.sv`). `flow/run.sh` (`make flow`) takes it through the stock OpenROAD flow
+for ihp-sg13g2 at 10 MHz, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a
+5 % derate, and through the flow's KLayout DRC with the kit's density rules: a 199.6 x 199.6 um
+block, 874 cells after synthesis, no violation, worst setup slack +9.71 ns (the 10 ns bound of the
+asynchronous OSC_D into its synchroniser) and hold slack +0.10 ns, in about 2.7 minutes on 2 cores
+(`signoff sim` run, tt).
+
+| address | register | access | fields (reset value 0 throughout) |
+|---|---|---|---|
+| 0x00 | CTRL | read/write | [0] EN; [1] START (write 1 to begin a conversion, reads 0, ignored while busy); [5:4] CHAN; [9:8] GATE: 00 = 25 us after a 50 us wait (benches), 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms |
+| 0x04 | STATUS | read-only | [0] BUSY; [1] DONE; [3:2] CODE: 00 ok, 01 no_osc, 10 over_range, 11 overflow; [5:4] SEL, the held channel |
+| 0x08 | N_PER | read-only | [19:0] whole OSC periods counted |
+| 0x0C | N_CLK | read-only | [23:0] CLK periods over them (both held from DONE to the next START) |
+| 0x10 | INT_STATUS | read/write 1 to clear | [0] DONE_IF, set at the end of each conversion (an end wins over a clear on the same CLK) |
+| 0x14 | INT_ENABLE | read/write | [0] DONE_IE; irq = DONE_IF and DONE_IE |
+
 ## Set-up and use
 
 The project needs, on the machine: `signoff` (the sign-off command), ngspice 45 (with XSPICE's
 d_cosim and its Icarus bridge ivlng.so), Icarus Verilog 13, Magic, Netgen and KLayout (the drawn
-blocks), Python 3 and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every row of the specification; its last line is
+blocks), the OpenROAD flow scripts at `$FLOW_HOME` with OpenROAD and Yosys (its slang front end
+built in; the logic's flow), Python 3 and GNU make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every row of the specification; its last line is
 the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all that fails stands
 in `signoff/pending`).
 
 On a fresh clone, two commands do all the set-up:
 
     make convert      # the main job: the whole channel as transistors converts the 10 kOhm sensor
-                      # at the typical corner, the counter acting through d_cosim; prints r_err_pct
+                      # at the typical corner, its logic acting through d_cosim; prints r_err_pct
     .ci/run           # the tests: installs what is missing, then `make test` (measurement and
                       # logic tests, then `signoff run` on each configuration in signoff/)
 

@@ -264,6 +264,35 @@ stubs) or 0.45 um (no change).
 **A floating-point quotient printed a residue of 2e-14 %** for an exact count at ss_cold and
 ff_hot; the cosim bench computes period_err_pct from the integer counts.
 
+## Logic and flow
+
+**The logic bench ran 40 s in Icarus.** jujora_digital's bench (tb/jujora_digital_tb.sv) simulates
+3.0 M CLK, 2.5 M of them the one conversion on the 250 ms gate (gate code 11); the logic alone
+costs about 4.7 us of Icarus time a CLK (a scratch bench with the logic counting and nothing
+else: 14 s for 3 M CLK), and the reference model, stepping at every CLK as an automatic task, about
+as much again. Fix: the model as a static task with 32-bit CLK times, a short way through CLK inside
+a gate that change nothing (no edge, no write, EN high, no limit near), and one delay in place of
+a wait for each CLK: 22 s for the bench, 25 s for `make logic-bench` with the counter's bench. The
+other gate-11 cases (OSC stuck low and high) end at the 2 ms watchdog.
+
+**The flow's DRC failed the kit's global density rules.** The stock flow's KLayout DRC (the
+platform's minimal deck, density rules on) of jujora_digital with the platform's grid (a
+TopMetal1/TopMetal2 core ring in a 17.5 um margin) and no fill: 12 violations, every one a global
+density (Activ 29 %, Metal1 31 %, Metal2 5.5 %, Metal3 5.3 %, Metal4 0.7 %, Metal5 0.9 %,
+TopMetal1/2 13 %, against 35 % (25 % on the top metals) at least), with none left by the router.
+With the platform's metal fill (USE_FILL): 8 (Metal2 16 %, Metal3 18 %, Metal4 29 %, Metal5 32 %;
+Activ and Metal1 unchanged, since the band of the ring holds neither). Without the ring (the
+platform's stripes run to the block's edge, where the chip's grid meets them) and with a 2 um
+margin: Activ 39 %, Metal1 41 %, Metal2 21 %, Metal3 23 %: 4 left. The project's denser fill
+(flow/fill.json) had not been read at all: the platform sets FILL_CONFIG with a plain `=` after
+the design's configuration, so flow/config.mk sets it with `override`. Metal fill of 2.5 and
+1.2 um squares 1.0 um apart and 0.6 um from metal: Metal2 33.7 %, 1 left. Fix: on Metal2 and
+Metal3, 2.0 and 1.0 um squares 0.42 um apart and from metal (the kit's filler rules: at least 1 um
+wide, at most 5 um, 0.42 um from fill and from metal): Activ 39.0 %, Metal1 40.6 %, Metal2 37.6 %,
+Metal3 40.5 %, Metal4 42.6 %, Metal5 44.8 %, TopMetal1/2 35.6 % (each under its maximum of 55, 60
+and 70 %), no violation (flow/run.sh, six runs of 150 to 170 s on 2 cores; the densities measured
+on each run's final GDS with KLayout, a scratch script).
+
 ## Simulation
 
 **The transient stopped at 1 MOhm when the latch regenerated.** As the ramp crossed VH at
