@@ -264,6 +264,93 @@ stubs) or 0.45 um (no change).
 **A floating-point quotient printed a residue of 2e-14 %** for an exact count at ss_cold and
 ff_hot; the cosim bench computes period_err_pct from the integer counts.
 
+## Model
+
+The model (model/jujora_model.py) takes its parameters from block runs at each corner and is held
+to one whole-channel run at 10 kOhm by the `model` bench (model/model_bench.py, decks in model/).
+Failures on the way, each a run of that bench or of its decks at tt unless named:
+
+**A reversal's return crossing came before the comparator had tripped (1 MOhm).** The first cut
+took the time that a reversal adds to the period, l, between the ramp's two crossings of the
+comparator's static trip. At 1 MOhm the ramp moves 2 uV/ns, and the charge kicks at the trip (tens
+of uV) crossed the level again 7 ns after the first crossing, before the comparator's output had
+moved: l read 7 and 8 ns against about 100 ns at 10 kOhm (core_reversals deck, extracted core).
+Fix: l between the ramp's straight segments before and after the reversal, each through the ramp
+at 30 and 90 mV inside the swing and extended to the trip level.
+
+**At low currents a reversal gains time: a charge per reversal.** With the segments, l came out
++98 / +108 ns (upper / lower reversal) at 10 kOhm, +26 / +42 ns at 100 kOhm and -810 / -729 ns at
+1 MOhm: a fixed charge Q left on Cint at each reversal adds Q / I, -18.6 and -17.2 fC from the two
+lowest currents, a shift of the thresholds by -1.78 mV (-1.34 mV at ss_cold, -2.24 mV at ff_hot).
+It goes as R and trims out; the model puts it in Vshift and leaves 2 td + 2 Cint / Gm of l, which
+takes td alike at 100 kOhm and 1 MOhm (td at 2 mV/us is not resolved: see the comparator's note).
+It is not traced to its devices (the steering switches and dummies, the comparators' kickback).
+
+**ngspice's meas keeps seven digits.** SUM's step at 1 MOhm, 88 uV on 1.05 V, read as 8.8e-5.
+Fix: SUM against VCM, in mV.
+
+**The mirror's outputs at zero current are no leakage.** A first cut added ten times the mirror's
+outputs at zero sensor current (with the steering switches on them) to the input, and took them
+out of the mirror's ratio: 0.16 nA out of ISRC and 0.28 nA into ISNK at ff_hot, 2.2 nA at the
+input, while the ratio measured at 20 nA stays within 0.07 % of 1 (mirror deck, ff_hot, extracted
+mirror): with no current the mirror's input has no operating point of its own. The figures at the
+four measured currents came out the same (the two parts cancel there), but the leakage read
+2.2 nA. Fix: the mirror's ratio as measured at each current, its own junctions inside it, and of
+the zero-current outputs only what the steering switches add (under 1 pA at the three corners).
+
+**The V2I's pass device has a substrate current, and it is most of the trim error at ff_hot.**
+The path from the pass device to the mirror's outputs gains more than the mirror alone: +46 ppm at
+10 kOhm and +665 ppm at 1 MOhm at tt, +1087 and +7316 ppm at ff_hot, none at ss_cold (v2i and
+mirror decks). The pass device's drain carries 0.92 nA more than its source at 20 uA with 1.9 V
+across it (a scratch operating point of the device alone at the bench's voltages, tt): a current
+into the substrate that grows with the current and with the voltage across the device (impact
+ionisation in the device model). It moves with R, so it does not trim out: the model with the
+V2I's current gain held at 1 gives 0.12 % at 10 kOhm at ff_hot against 0.67 % with it (0.014
+against 0.069 % at tt). The trim bench's 0.679 % at ff_hot (extracted core) is mostly this,
+on the model's account. Not mended here; less voltage across the pass device would be the place
+to act (not tried).
+
+**The comparators' trip sweeps fell back to a transient operating point at ss_cold**, at the
+snap (the comparator regenerates between two sweep points), and the bench failed on the fallback.
+In a sweep it is harmless; at an operating point that a .noise or a figure rests on it is not.
+Fix: the comparators deck marks its sweeps, and the bench fails on a fallback anywhere else.
+
+**The 1 kOhm reversals did not fit in 1.6 us at ss_cold** (Cint at wcs, slower reversals): the
+second lower reversal's return fell outside the run. Fix: 2.2 us.
+
+**.noise needs an AC value on its input source:** without one ngspice aborted the mirror's noise
+analysis ('ac input not found'); the mirror's sensor current has one, and the V2I fixture's VREF
+source gets one by `alter` in the deck.
+
+**The model's figures** (`signoff sim signoff/jujora.toml model --corner C --samples 0`: the model
+from block runs at the corner, the mux, V2I, comparators and latch as schematics, the mirror and
+the core extracted; the transistor period from the whole channel with the extracted core and
+mirror; the spread an estimate from .noise):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| period at 10 kOhm, whole channel | 5.23085 us | 5.78492 us | 4.68906 us |
+| period at 10 kOhm, model | 5.22988 us | 5.78428 us | 4.68896 us |
+| model_agreement (row <= 0.5 %) | 0.018 % | 0.011 % | 0.002 % |
+| conversion_spread, 250 ms, worst 1 k .. 1 M (row <= 0.02 %) | 0.0043 % | 0.0038 % | 0.0045 % |
+| of it at 1 MOhm: comparators / input current / (mirror alone) | 0.0039 / 0.0018 / (0.0011) % | 0.0033 / 0.0018 / (0.0013) % | 0.0041 / 0.0018 / (0.0010) % |
+| error after the trim, 10 k / 100 k, model | 0.069 / 0.034 % | -0.172 / -0.035 % | 0.672 / 0.398 % |
+| the same, trim bench (extracted), max of the two | 0.065 % | 0.170 % | 0.679 % |
+| stretch_100ohm, model (row <= 1 %, stretch) | 7.1 % | 14.9 % | 22.4 % |
+| Cint; Vshift (trips + charge) | 10.04 pF; -1.20 mV | 11.04 pF; -0.81 mV | 9.04 pF; -1.62 mV |
+| at 10 kOhm: 2 (td_H + td_L); 4 Cint / Gm; Gm | 135.6 ns; 88.6 ns; 0.453 mS | 167.0 ns; 108.4 ns; 0.407 mS | 120.6 ns; 73.7 ns; 0.491 mS |
+| bench time (wall, the machine shared) | 153 s | 164 s | 125 s |
+
+The spread is the comparators' more than the input path's: at 1 MOhm their flicker noise (about
+9 uV/rtHz at 1 Hz at the input, the first stage's pair and loads about alike) against a 0.5 V
+swing, then the mirror's and the V2I's flicker against a 20 nA current. At 100 Ohm the model
+extrapolates its 1 k .. 1 M tables (a period of 0.27 us at tt, the delays at a slope ten times
+the fastest measured), so the stretch row's figure is the extrapolation's, not the circuit's. A
+planted slip caught by model_agreement alone, tests/faults/channel_wire_pf.patch (the wire
+estimates of ISRC and ISNK written as 12 pF): the whole channel at 10 kOhm 5.3040 us, 1.40 %
+over the model's 5.2299 us (a copy of the project with the patch, model bench, tt). Its 1.4 %
+lies inside the function rows' bands; the trim and core benches were not run with it.
+
 ## Simulation
 
 **The transient stopped at 1 MOhm when the latch regenerated.** As the ramp crossed VH at
