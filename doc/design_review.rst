@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the reviews of the channel's plan (R1..R11) and of its first cuts (R12..R23),
-each case found later (C1..C8, N1..N4), with its failing case, its severity, the fix or the reason for
+each case found later (C1..C11, N1..N4), with its failing case, its severity, the fix or the reason for
 none, and the bench, row or test that covers it with its figure now. Severity: *stops* (the
 channel does not work), *row* (a row of the specification fails), *budget* (a budget line is over,
 no row fails through it alone), *plan* (a wrong figure or formula in the plan).
@@ -67,8 +67,9 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - stops
      - A 2 ms no-edge watchdog (status no_osc), over_range, saturating counts; the V2I's replica
        clamp on a shorted pad.
-     - rows logic_bench and logic_reset (``logic``: OSC stuck low and high, stopping mid-gate, at
-       CLK/2.5); project row v2i_short (``v2i_drive``)
+     - rows logic_bench and logic_reset (``logic``: the counter's bench and jujora_digital's
+       around its reference model: OSC stuck low and high, stopping mid-gate, at CLK/2.5);
+       project row v2i_short (``v2i_drive``)
      - failures 0, reset_x 0; i_short 0.27 / 0.16 / 0.38 mA
    * - R7
      - The mirror's mismatch error drifts as 1/T in weak inversion (1.7 % at 1 sigma with
@@ -183,9 +184,11 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        raised (R20); the comparator's delay shortened (R12). Measured at a reversal of the
        extracted core (10 k, tt): the step is 8.84 mV (Gm 0.45 mS), 88 ns a period; the
        comparators and switching 120 ns. Not met after 4 attempts: it needs a comparator that
-       senses the voltage across Cint.
-     - project row core_period (``core``, tt)
-     - +4.64 % at tt, extracted (pending; +3.60 % schematic)
+       senses the voltage across Cint. The model (model/jujora_model.py) carries the step and
+       the delays, each measured on the extracted core at the corner it runs.
+     - project row core_period (``core``, tt); row model_agreement (``model``)
+     - +4.64 % at tt, extracted (pending; +3.60 % schematic); the model within 0.018 / 0.011 /
+       0.002 % of the channel at 10 k
    * - R22
      - The sink's ratio mismatch (0.65 % sigma) is over its 0.4 % line.
      - budget
@@ -272,6 +275,32 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        bench's view from its run's netlist (cells.spice): extracted (mirror, osc_core).
      - ``make datasheet``
      - the views in doc/datasheet.md
+   * - C9
+     - The V2I's pass device carries about 0.92 nA more at its drain than at its source at 20 uA
+       (tt; a substrate current): +46 ppm of the period at 10 k and +665 ppm at 1 M at tt,
+       +1087 and +7316 ppm at ff_hot. It changes with R, so the trim leaves it: most of the
+       trim row's 0.679 % at ff_hot (the model without it: 0.12 %).
+     - minor
+     - None yet: the trim row is met at every corner. A lower Vds on the pass device (a cascode
+       under it) would take it out; not tried.
+     - row trim_error (``trim``); the model bench's V2I runs
+     - 0.065 / 0.170 / 0.679 %, extracted
+   * - C10
+     - The conversion's spread is set by the comparators' flicker noise (about 9 uV/sqrt(Hz) at
+       1 Hz at the input), not by the V2I and mirror as the plan's budget had it.
+     - minor
+     - None needed: the spread is a fifth of its limit at the worst R.
+     - row conversion_spread (``model``, an estimate from .noise)
+     - 0.0043 / 0.0038 / 0.0045 % at 1 MOhm (model)
+   * - C11
+     - A slip inside one block (a mirror unit left out, a hysteresis device ten times too wide)
+       moves the model's own block runs as much as the channel, so model_agreement cannot see it.
+     - minor
+     - The model's planted fault is a slip between the blocks: the channel's ISRC and ISNK wire
+       estimates written in pF (tests/faults/channel_wire_pf.patch); inner slips are for the
+       blocks' own rows.
+     - row model_agreement (``model``, fault)
+     - 0.018 / 0.011 / 0.002 % (model against the extracted channel); 1.40 % with the fault (tt)
    * - N1
      - The core draws 98 uA (tt) and 320 uA (ff_hot) with EN low: each comparator's diode-inverter
        load holds its node Y at mid-supply with no bias.

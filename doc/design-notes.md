@@ -135,9 +135,11 @@ W/L 400 near weak inversion: GBW 40.5 MHz, gain 67.2 dB, PM 64 deg (integ_loop, 
 period at 10 kOhm +4.4 % over alpha R instead of +6.4 % (core bench, tt). The rest of the offset
 is the comparator chain (about 94 ns, design review R12) and the latch and steering delays.
 
-**The comparator's static trip moves with the corner:** +24.1 mV over VH at ss_cold, +3.7 mV at
-tt, -9.0 mV at ff_hot (comparator bench). Both thresholds move alike, so dV stays 0.5009..0.5011 V;
-the bench's DC window is +-80 mV so that it finds the trip at every corner.
+**The first-cut comparator's static trip moved with the corner:** +24.1 mV over VH at ss_cold,
++3.7 mV at tt, -9.0 mV at ff_hot (comparator bench, the first cut). Both thresholds moved alike, so
+dV stayed 0.5009..0.5011 V; the bench's DC window is +-80 mV so that it finds the trip at every
+corner. The redesigned comparator trips +0.43 / +0.36 / +0.46 mV over VH and -0.16 / -0.18 /
+-0.17 mV under VL at tt / ss_cold / ff_hot (the model bench's comparator runs, schematic).
 
 **The core drew 98 uA (tt) and 320 uA (ff_hot) with ENH low.** Each comparator's diode-inverter
 load held node Y at mid-supply with no bias, so the Y load and the first inverter conducted
