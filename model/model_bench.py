@@ -41,8 +41,10 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import jujora_model as jm  # noqa: E402
+import measure as bench_measure  # noqa: E402  (benches/measure.py: its file reader)
 
 R_POINTS = (1e3, 1e4, 1e5, 1e6)            # the sensors of the block runs
 IIN_POINTS = (2e-4, 2e-5, 2e-6, 2e-7)      # their currents at VREF = 0.2 V
@@ -130,27 +132,13 @@ def printed(log_text, name, deck):
 
 def rows(path, columns, count):
     """A file of whitespace-separated numbers that a deck wrote: `count` rows (any number if
-    None) of `columns` values."""
+    None) of `columns` values (read by benches/measure.py's reader)."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"{path}: {error.strerror}") from None
-    if count is not None and len(lines) != count:
-        raise BenchError(f"{path}: {len(lines)} rows where {count} were expected")
-    out = []
-    for words in lines:
-        if len(words) != columns:
-            raise BenchError(f"{path}: a row of {len(words)} values where {columns} were expected")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise BenchError(f"{path}: not a number in {' '.join(words)!r}") from None
-        if not all(map(math.isfinite, row)):
-            raise BenchError(f"{path}: not a finite number in {' '.join(words)!r}")
-        out.append(row)
-    if not out:
-        raise BenchError(f"{path}: no data")
+        out = bench_measure.numbers(path, columns)
+    except bench_measure.BadInput as error:
+        raise BenchError(str(error)) from None
+    if count is not None and len(out) != count:
+        raise BenchError(f"{path}: {len(out)} rows where {count} were expected")
     return out
 
 
