@@ -67,7 +67,7 @@ extract: layout
 pngs: layout
 	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
 
-convert: rtl
+convert: rtl extract
 	signoff sim signoff/jujora.toml top --corner tt
 
 test: test-measure test-rtl signoff

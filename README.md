@@ -154,15 +154,17 @@ asynchronous OSC_D into its synchroniser) and hold slack +0.10 ns, in about 2.7 
 
 The project needs, on the machine: `signoff` (the sign-off command), ngspice 45 (with XSPICE's
 d_cosim and its Icarus bridge ivlng.so), Icarus Verilog 13, Magic, Netgen and KLayout (the drawn
-blocks), Python 3 with matplotlib (the datasheet's plots; `.ci/run` installs it from PyPI) and GNU
+blocks), OpenROAD, Yosys and the stock OpenROAD flow at `$FLOW_HOME` (the logic's flow), Python 3
+with matplotlib (the datasheet's plots; `.ci/run` installs it from PyPI) and GNU
 make, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` judges every row of the specification;
 its last line is the verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means that all
 that fails stands in `signoff/pending`).
 
 On a fresh clone, two commands do all the set-up:
 
-    make convert      # the main job: the whole channel as transistors converts the 10 kOhm sensor
-                      # at the typical corner, its logic acting through d_cosim; prints r_err_pct
+    make convert      # the main job: draws and extracts the core and the mirror, then the whole
+                      # channel as transistors converts the 10 kOhm sensor at the typical corner,
+                      # its logic acting through d_cosim; prints r_err_pct
     .ci/run           # the tests: installs what is missing, then `make test` (measurement and
                       # logic tests, then `signoff run` on each configuration in signoff/)
 
