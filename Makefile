@@ -108,8 +108,20 @@ logic-bench: $(LOGIC_BENCHES:%=build/rtl/%.vvp)
 flow:
 	flow/run.sh
 
+# The drawn blocks' configurations (a few single-core runs each) run beside the channel's, each
+# into its own log, printed after the channel's run; any that fails fails the target.
+BLOCK_CONFIGS := $(filter-out signoff/jujora.toml,$(CONFIGS))
+
 signoff: rtl extract
-	set -e; for config in $(CONFIGS); do signoff run $$config; done; cat signoff/pending
+	mkdir -p build
+	status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/jujora.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff.$$(basename $$config .toml).log; done; \
+	cat signoff/pending; exit $$status
 
 # Each block's shortest bench (mux4: leakage; v2i_ota: v2i_loop; v2i: v2i_hold; mirror; integ_ota:
 # integ_loop; comparator; dump_buf: dump_loop; osc_core with latch_steer: core; bias: startup_fast;

@@ -34,6 +34,7 @@ import json
 import math
 import os
 import re
+import concurrent.futures
 import subprocess
 import sys
 import time
@@ -182,6 +183,18 @@ def measure():
         return [spectrum(here(f"{stem}_{r:.0e}.txt".replace("e+0", "e"))) for r in R_POINTS]
 
     extras = {}
+    # the whole channel runs beside the block runs (a second ngspice process, one thread each):
+    # it needs nothing from them, and the two long runs (it and the core's reversals) overlap
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    channel = pool.submit(run_deck, "channel_10k")
+    try:
+        return block_runs(here, spectra, extras, channel)
+    finally:
+        pool.shutdown(wait=True)
+
+
+def block_runs(here, spectra, extras, channel):
+    """The block runs in sequence, then the channel's run (started by measure())."""
     # comparators: trips, noise
     log = run_deck("comparators")
     trip_h = printed(log, "trh_r", "comparators")
@@ -218,7 +231,7 @@ def measure():
     lower = by_key([[r[1]] + r for r in rev if r[0] == 0], IIN_POINTS, "reversals.txt, lower")
 
     # the whole channel
-    log = run_deck("channel_10k")
+    log = channel.result()
     period_tran = printed(log, "period_s", "channel_10k")
     if not 1e-6 < period_tran < 1e-4:
         raise BenchError(f"channel_10k: a period of {period_tran:g} s at 10 kOhm")
