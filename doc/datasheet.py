@@ -54,8 +54,8 @@ COMMAND_VIEWS = {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD f
 COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 MARKERS = {"tt": "o", "ss_cold": "s", "ff_hot": "^"}
 
-# The channel's pins (.subckt channel in cir/channel.sp) and the counter's ports
-# (rtl/jujora_counter.sv): their names are checked against both files.
+# The channel's pins (.subckt channel in cir/channel.sp) and the ports of the logic's top and its
+# counter (rtl/jujora_digital.sv, rtl/jujora_counter.sv): their names are checked against the files.
 CHANNEL_PINS = [
     ("VDD", "supply", "analog supply, 2.7 to 3.6 V"),
     ("VDDD", "supply", "logic supply, 1.08 to 1.32 V: the counter and the low side of the level "
@@ -78,6 +78,22 @@ CHANNEL_PINS = [
     ("OSC_D", "logic out (VDDD)", "the oscillator at the logic level, period about "
                                   "0.5 ns/Ohm x R: the counter's `osc`"),
 ]
+DIGITAL_PORTS = {
+    "pclk": "APB clock and the counter's reference clock, 10 MHz",
+    "presetn": "APB reset, active low, asynchronous: every output and register defined while low",
+    "psel": "APB select",
+    "penable": "APB enable (access phase)",
+    "pwrite": "APB write",
+    "paddr": "APB address (registers at 0x00 .. 0x14, README's register map)",
+    "pwdata": "APB write data",
+    "prdata": "APB read data",
+    "pready": "APB ready, always high (no wait states)",
+    "pslverr": "APB error: an undefined or unaligned address, or a write to a read-only register",
+    "irq": "done interrupt: INT_STATUS.DONE_IF and INT_ENABLE.DONE_IE",
+    "osc": "OSC_D from the channel, asynchronous to pclk",
+    "en": "the channel's EN, from CTRL.EN",
+    "sel": "the channel's SEL1, SEL0: the counter's held select",
+}
 COUNTER_PORTS = {
     "clk": "reference clock, 10 MHz; everything happens on its rising edge",
     "rst_n": "asynchronous reset, active low",
@@ -431,10 +447,21 @@ def channel_ports(root):
 
 def counter_ports(root):
     """(name, direction, width) of each port of the counter."""
-    text = read_text(Path(root) / "rtl" / "jujora_counter.sv")
-    match = re.search(r"module\s+jujora_counter\s*\((.*?)\);", text, re.S)
+    return module_ports(root, "jujora_counter", COUNTER_PORTS)
+
+
+def digital_ports(root):
+    """(name, direction, width) of each port of the logic's top, jujora_digital."""
+    return module_ports(root, "jujora_digital", DIGITAL_PORTS)
+
+
+def module_ports(root, module, described):
+    """(name, direction, width) of each port of rtl/MODULE.sv, whose names must be `described`'s."""
+    path = f"rtl/{module}.sv"
+    text = read_text(Path(root) / "rtl" / f"{module}.sv")
+    match = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S)
     if not match:
-        raise DatasheetError("rtl/jujora_counter.sv: no module jujora_counter")
+        raise DatasheetError(f"{path}: no module {module}")
     ports = []
     for line in match.group(1).splitlines():
         decl = re.match(r"\s*(input|output)\s+logic\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(\w+)",
@@ -442,9 +469,9 @@ def counter_ports(root):
         if decl:
             width = abs(int(decl.group(2)) - int(decl.group(3))) + 1 if decl.group(2) else 1
             ports.append((decl.group(4), decl.group(1), width))
-    if sorted(p for p, _, _ in ports) != sorted(COUNTER_PORTS):
-        raise DatasheetError(f"rtl/jujora_counter.sv: ports {[p for p, _, _ in ports]} are not "
-                             f"the datasheet's {sorted(COUNTER_PORTS)}")
+    if sorted(p for p, _, _ in ports) != sorted(described):
+        raise DatasheetError(f"{path}: ports {[p for p, _, _ in ports]} are not "
+                             f"the datasheet's {sorted(described)}")
     return ports
 
 
@@ -693,7 +720,7 @@ def views_legend():
             "their extracted layouts (capacitance only) and every other block from its SPICE "
             "netlist, as the bench's run folder shows (cells.spice); **schematic** means that the "
             "bench holds no drawn block; **model** is the Python model; **RTL in Icarus** the "
-            "counter's own bench. A blank corner is one that the row does not name, or, for a row "
+            "logic's own benches; **OpenROAD flow** the routed logic. A blank corner is one that the row does not name, or, for a row "
             "of mismatch samples, one where its samples do not run.")
 
 
@@ -767,7 +794,11 @@ def datasheet_md(ctx, root):
           "| pin | kind | function |", "|---|---|---|"]
     pins = {p: (kind, what) for p, kind, what in CHANNEL_PINS}
     L += [f"| {p} | {pins[p][0]} | {pins[p][1]} |" for p in channel_ports(root)]
-    L += ["", "The counter (`rtl/jujora_counter.sv`, module `jujora_counter`, VDDD domain):", "",
+    L += ["", "The logic's top (`rtl/jujora_digital.sv`, module `jujora_digital`, VDDD domain), "
+          "which a microcontroller reads and writes over APB3:", "",
+          "| port | direction | width | function |", "|---|---|---|---|"]
+    L += [f"| {p} | {d} | {w} | {DIGITAL_PORTS[p]} |" for p, d, w in digital_ports(root)]
+    L += ["", "The counter inside it (`rtl/jujora_counter.sv`, module `jujora_counter`):", "",
           "| port | direction | width | function |", "|---|---|---|---|"]
     L += [f"| {p} | {d} | {w} | {COUNTER_PORTS[p]} |" for p, d, w in counter_ports(root)]
     vddd = tt.get("params", {}).get("vddd")
