@@ -106,8 +106,9 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - A 25 us gate code for benches; trim from a settled state, two whole periods a point; the
        extracted blocks with their fingers merged (C2).
      - the CI run
-     - the whole sign-off in 27.4 minutes on 8 cores (.ci/run on a clean clone); the longest runs trim (up to 400 s) and top (296 s) under a full machine,
-       with a 10-minute time-out (C5)
+     - the whole sign-off in 27.0 minutes on 8 cores (.ci/run on a clean clone of ec32cdd, with
+       the model, the flow and three faults); the longest runs top and the start-up benches
+       (about 350 s each under a full machine), with a 10-minute time-out (C5, C6)
    * - R12
      - The period's offset moves with the ramp: +0.81 % at 10 k after the trim, from the
        comparator chain (4 x [td(0.2) - td(2)] = 41..53 ns).
@@ -248,16 +249,20 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - stops
      - A 10-minute time-out for the whole-channel benches (a simulator limit, no gate).
      - the CI run
-     - top ran at every corner (4.8 / 15.6 / -6.3 %); .ci/run 27.4 minutes
+     - top ran at every corner (4.8 / 15.6 / -6.3 %); .ci/run 27.0 minutes
    * - C6
      - The clean-clone CI ran 27.4 minutes (1926 s in another run), near its 30: trim, tempco
        and channel_change ran with trtol = 1 throughout (about 1.75 times the steps at each trip).
      - budget
      - trtol = 1 only where a run stopped without it (trim at 1 MOhm, ss_cold); the comparator's
-       coarse trip sweep at 100 uV a step. The same figures at every corner and sample.
+       coarse trip sweep at 100 uV a step: the same figures at every corner and sample. With the
+       model, the flow and their faults added (35 minutes), the project's rows are listed longest
+       bench first (signoff starts the runs in the order of the rows), the model bench runs the
+       whole channel beside its block runs, and the drawn blocks' configurations run beside the
+       channel's.
      - the CI run
-     - the jujora run's benches took about 10,200 core-seconds (11,870 before); .ci/run 26.8 minutes
-       with three other jobs on the machine
+     - .ci/run 27.0 minutes on a clean clone of ec32cdd (the channel's rows 1388 s, its faults
+       178 s)
    * - C7
      - The counter_cosim row's OSC is exactly 50 CLK periods, so its figure is 0 % at every corner
        and can't show the reciprocal count's one-clock quantisation.

@@ -445,3 +445,15 @@ analog solver stepped back 1..9 ns after the logic had advanced to a clock edge,
 run with an error. The counter has no delays of its own and samples every input on a 100 ns
 clock, so its time precision is now 10 ns, within which such a step back is no reversal; no
 message since.
+
+**CI ran 35 minutes once the model, the flow and their faults were in** (clean-clone .ci/run of
+88794e3: the channel's rows 1630 s, its faults 292 s, then the two drawn blocks' configurations in
+turn). The runs' timeline showed the cause: signoff starts the runs in the order of the rows, and
+the project's start-up rows (six runs of about 330 s) came last, so one ran alone at the end; the
+model fault reran three model benches of 2.5 minutes each in a stage of its own. Fix: the project's
+rows listed longest bench first, the model bench runs the whole channel beside its block runs
+(1m53 against 2m44 at tt, the same figures), and the mirror's and the core's configurations run
+beside the channel's: 27.0 minutes (ec32cdd: rows 1388 s, faults 178 s). Before that, trim,
+tempco and channel_change had dropped trtol = 1 where the default runs through (trim keeps it at
+1 MOhm, where ss_cold stops without it), with the same figures at every corner and sample; the
+start-up benches at a 0.4 us step in place of 0.1 us were no faster (their time goes to the trips).
