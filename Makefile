@@ -1,9 +1,11 @@
 # Jujora: build the logic for the simulations, run a conversion, run the tests and the flow.
 #
-#   make convert   the main job: the whole channel as transistors converts a 10 kOhm sensor at the
-#                  typical corner, its logic acting through d_cosim; prints r_err_pct
-#   make test      everything CI runs: measurement and logic tests, then `signoff run` on each
-#                  configuration in signoff/
+#   make convert   the main job: the drawn blocks extracted, then the whole channel as transistors
+#                  converts a 10 kOhm sensor at the typical corner, its logic acting through
+#                  d_cosim; prints r_err_pct
+#   make test      everything CI runs: the Python tests (measurement, model, datasheet), then
+#                  `signoff run` on each configuration in signoff/ (its logic row runs the logic's
+#                  Icarus benches)
 #   make rtl       the counter, and the logic with the top bench's microcontroller, compiled for
 #                  Icarus and d_cosim (build/rtl/)
 #   make logic-bench  the logic's self-checking benches and reset tests in Icarus (the counter's
@@ -70,7 +72,7 @@ pngs: layout
 convert: rtl extract
 	signoff sim signoff/jujora.toml top --corner tt
 
-test: test-measure test-rtl signoff
+test: test-measure signoff
 
 test-measure:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -164,8 +164,9 @@ On a fresh clone, two commands do all the set-up:
     make convert      # the main job: draws and extracts the core and the mirror, then the whole
                       # channel as transistors converts the 10 kOhm sensor at the typical corner,
                       # its logic acting through d_cosim; prints r_err_pct
-    .ci/run           # the tests: installs what is missing, then `make test` (measurement and
-                      # logic tests, then `signoff run` on each configuration in signoff/)
+    .ci/run           # the tests: installs what is missing, then `make test` (the Python tests,
+                      # then `signoff run` on each configuration in signoff/, whose logic row runs
+                      # the logic's Icarus benches)
 
 While designing, one bench at one corner: `signoff sim signoff/jujora.toml BENCH --corner tt`.
 
