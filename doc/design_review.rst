@@ -106,7 +106,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - A 25 us gate code for benches; trim from a settled state, two whole periods a point; the
        extracted blocks with their fingers merged (C2).
      - the CI run
-     - the whole sign-off in 27.0 minutes on 8 cores (.ci/run on a clean clone of ec32cdd, with
+     - the whole sign-off in 23.4 minutes on 8 cores (.ci/run on a clean clone of 7bb162e, with
        the model, the flow and three faults); the longest runs top and the start-up benches
        (about 350 s each under a full machine), with a 10-minute time-out (C5, C6)
    * - R12
@@ -249,7 +249,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - stops
      - A 10-minute time-out for the whole-channel benches (a simulator limit, no gate).
      - the CI run
-     - top ran at every corner (4.8 / 15.6 / -6.3 %); .ci/run 27.0 minutes
+     - top ran at every corner (4.8 / 15.6 / -6.3 %); .ci/run 23.4 minutes
    * - C6
      - The clean-clone CI ran 27.4 minutes (1926 s in another run), near its 30: trim, tempco
        and channel_change ran with trtol = 1 throughout (about 1.75 times the steps at each trip).
@@ -261,8 +261,8 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        whole channel beside its block runs, and the drawn blocks' configurations run beside the
        channel's.
      - the CI run
-     - .ci/run 27.0 minutes on a clean clone of ec32cdd (the channel's rows 1388 s, its faults
-       178 s)
+     - .ci/run 23.4 minutes on a clean clone of 7bb162e (the channel's rows 1223 s, its faults
+       152 s)
    * - C7
      - The counter_cosim row's OSC is exactly 50 CLK periods, so its figure is 0 % at every corner
        and can't show the reciprocal count's one-clock quantisation.

@@ -453,7 +453,9 @@ the project's start-up rows (six runs of about 330 s) came last, so one ran alon
 model fault reran three model benches of 2.5 minutes each in a stage of its own. Fix: the project's
 rows listed longest bench first, the model bench runs the whole channel beside its block runs
 (1m53 against 2m44 at tt, the same figures), and the mirror's and the core's configurations run
-beside the channel's: 27.0 minutes (ec32cdd: rows 1388 s, faults 178 s). Before that, trim,
+beside the channel's: 27.0 minutes (ec32cdd: rows 1388 s, faults 178 s); with the comparator's
+rows moved before core_start and the logic benches run once (by signoff's logic row, no longer
+also by `make test`), 23.4 minutes (7bb162e: rows 1223 s, faults 152 s). Before that, trim,
 tempco and channel_change had dropped trtol = 1 where the default runs through (trim keeps it at
 1 MOhm, where ss_cold stops without it), with the same figures at every corner and sample; the
 start-up benches at a 0.4 us step in place of 0.1 us were no faster (their time goes to the trips).
