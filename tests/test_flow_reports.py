@@ -1,7 +1,8 @@
 """Tests of the flow's report reader (flow/flow_reports.py): known answers from short report texts in
-tests/cases/ (cut down from the flow's own 6_finish.rpt, 6_drc.lyrdb, route metrics and report, and
-final SDC of jujora_digital), the worst taken in either order, and missing or garbled reports,
-which must fail. Run: python3 -m unittest discover -s tests."""
+tests/cases/, written for these tests in the formats of the flow's 6_finish.rpt, 6_drc.lyrdb, route
+metrics and report, and final SDC of jujora_digital (with made-up violations, not a flow's output),
+the worst taken in either order, and missing or garbled reports, which must fail.
+Run: python3 -m unittest discover -s tests."""
 
 import os
 import shutil

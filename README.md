@@ -131,14 +131,15 @@ and the two counts, R = n_clk x 100 ns / (n_per x 0.5 ns/Ohm) before the trim; t
 (PREADY high); an undefined or unaligned address reads 0 with PSLVERR, and a write to a read-only
 register is ignored with PSLVERR. Its self-checking bench (`tb/jujora_digital_tb.sv`) checks every
 register read over APB against a reference model of the counter written in the bench, and runs a
-reset test (`make logic-bench`, with the counter's own bench: failures 0, reset_x 0, about 25 s).
+reset test (`make logic-bench`, with the counter's own bench: failures 0, reset_x 0, about 25 s;
+RTL in Icarus, the logic row of the clean-clone .ci/run of 7bb162e).
 The top bench runs it in ngspice through d_cosim, driven over APB by a bench-side microcontroller
 (`tb/jujora_top_host.sv`). `flow/run.sh` (`make flow`) takes it through the stock OpenROAD flow
 for ihp-sg13g2 at 10 MHz, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a
 5 % derate, and through the flow's KLayout DRC with the kit's density rules: a 199.6 x 199.6 um
 block, 874 cells after synthesis, no violation, worst setup slack +9.71 ns (the 10 ns bound of the
 asynchronous OSC_D into its synchroniser) and hold slack +0.10 ns, in about 2.7 minutes on 2 cores
-(`signoff sim` run, tt).
+(the routed logic; the flow row of the clean-clone .ci/run of 7bb162e).
 
 | address | register | access | fields (reset value 0 throughout) |
 |---|---|---|---|
