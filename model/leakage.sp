@@ -14,21 +14,8 @@ leakage: the leakages that the model refers to the selected input, as transistor
 *    with its outputs held alone): what is left is the switches' junctions. Each node carries
 *    the simulator's rshunt once in both runs, so it drops out.
 * All from the operating point, in A.
-VDD vdd 0 {vdd}
-VEN enh 0 {vdd}
-* --- 1. the mux
-VS1 s1h 0 0
-VS0 s0h 0 {vdd}
-VF force 0 0.2
-VS sense 0 0.2
-XMUX in0 in1 in2 in3 force sense s1h s0h enh vdd 0 mux4
-C1 in1 0 20p
-R0 in0 0 1k
-C0 in0 0 20p
-R2 in2 0 100k
-C2 in2 0 20p
-R3 in3 0 1Meg
-C3 in3 0 20p
+* --- 1. the mux, as the leakage bench holds it (with VDD and ENH)
+.include $ROOT/benches/mux_leak_fixture.inc
 * --- 2. the mirror's outputs with the steering switches on them
 XMIR drain srcn snkn vdd 0 mirror
 XLS vdd vdd enh q qb srcn snkn vcmx vcmx vdd 0 latch_steer

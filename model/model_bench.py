@@ -6,7 +6,7 @@ Run by signoff (signoff/jujora.toml, bench `model`) once a corner, from the proj
 SIGNOFF_DIR (the run's folder, where it works), SIGNOFF_HEADER (models, temperature, options and
 the corner's parameters) and SIGNOFF_NETLIST (the cells, the drawn core and mirror extracted)
 set. Each deck in model/ is composed as the header, the cells and the deck, and run by ngspice in
-SIGNOFF_DIR, one after another (one ngspice thread each):
+SIGNOFF_DIR, one thread each: channel_10k.sp beside the others, which run one after another:
 
     comparators.sp     the comparators' static trips and input-referred noise (schematic)
     core_reversals.sp  the drawn core's reversals at 1 k .. 1 MOhm: l, the summing node's step,
@@ -30,11 +30,11 @@ $SIGNOFF_DIR/model_curves.csv for the datasheet:
 and, for information, the model's other figures and its parameters.
 """
 
+import concurrent.futures
 import json
 import math
 import os
 import re
-import concurrent.futures
 import subprocess
 import sys
 import time
