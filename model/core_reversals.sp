@@ -48,56 +48,14 @@ foreach ii 2e-5 2e-6 2e-7
   alterparam q0 = 0
   reset
   tran $&tmax $&tstop 0 $&tmax
-  let hv = v(half)[0]
-  * SUM against VCM in mV (meas keeps seven digits)
-  let dsum = 1000 * (v(xdut.sum) - v(vcm))
-  let p1 = vth - 0.09
-  let p2 = vth - 0.03
-  meas tran ta1 when v(xdut.ramp)=$&p1 rise=$k
-  meas tran ta2 when v(xdut.ramp)=$&p2 rise=$k
-  meas tran tb2 when v(xdut.ramp)=$&p2 fall=$k
-  meas tran tb1 when v(xdut.ramp)=$&p1 fall=$k
-  meas tran tc when v(xdut.ch)=$&hv rise=$k
-  meas tran tq when v(xdut.q)=$&hv rise=$k
-  meas tran suma find dsum at=ta2
-  meas tran sumb find dsum at=tb2
-  let sa = 0.06 / (ta2 - ta1)
-  let sb = 0.06 / (tb1 - tb2)
-  let t0 = ta2 + 0.03 / sa
-  let t1 = tb2 - 0.03 / sb
-  let l = t1 - t0
-  let step = (sumb - suma) / 1000
-  let tdc = tc - t0
-  let tdq = tq - t0
-  echo "1 $ii $&l $&step $&sa $&sb $&tdc $&tdq" >> reversals.txt
+.include $ROOT/model/reversal_upper.inc
   * lower threshold: the ramp falling from 100 mV above the trip, Q high
   let r0 = vtl + 0.1
   alterparam r0 = $&r0
   alterparam q0 = 1
   reset
   tran $&tmax $&tstop 0 $&tmax
-  let hv = v(half)[0]
-  * SUM against VCM in mV (meas keeps seven digits)
-  let dsum = 1000 * (v(xdut.sum) - v(vcm))
-  let p1 = vtl + 0.09
-  let p2 = vtl + 0.03
-  meas tran ta1 when v(xdut.ramp)=$&p1 fall=$k
-  meas tran ta2 when v(xdut.ramp)=$&p2 fall=$k
-  meas tran tb2 when v(xdut.ramp)=$&p2 rise=$k
-  meas tran tb1 when v(xdut.ramp)=$&p1 rise=$k
-  meas tran tc when v(xdut.cl)=$&hv fall=$k
-  meas tran tq when v(xdut.q)=$&hv fall=$k
-  meas tran suma find dsum at=ta2
-  meas tran sumb find dsum at=tb2
-  let sa = 0.06 / (ta2 - ta1)
-  let sb = 0.06 / (tb1 - tb2)
-  let t0 = ta2 + 0.03 / sa
-  let t1 = tb2 - 0.03 / sb
-  let l = t1 - t0
-  let step = (suma - sumb) / 1000
-  let tdc = tc - t0
-  let tdq = tq - t0
-  echo "0 $ii $&l $&step $&sa $&sb $&tdc $&tdq" >> reversals.txt
+.include $ROOT/model/reversal_lower.inc
 end
 * --- 1 k: whole periods from a settled state (the ramp at 0.95 V, rising), the second reversal
 * at each threshold
@@ -110,49 +68,7 @@ reset
 * 2.2 us: two periods and the return at ss_cold (Cint at wcs, slower reversals; 1.6 us fell
 * short there)
 tran 5n 2.2u 0 5n
-  let hv = v(half)[0]
-  * SUM against VCM in mV (meas keeps seven digits)
-  let dsum = 1000 * (v(xdut.sum) - v(vcm))
-  let p1 = vth - 0.09
-  let p2 = vth - 0.03
-  meas tran ta1 when v(xdut.ramp)=$&p1 rise=$k
-  meas tran ta2 when v(xdut.ramp)=$&p2 rise=$k
-  meas tran tb2 when v(xdut.ramp)=$&p2 fall=$k
-  meas tran tb1 when v(xdut.ramp)=$&p1 fall=$k
-  meas tran tc when v(xdut.ch)=$&hv rise=$k
-  meas tran tq when v(xdut.q)=$&hv rise=$k
-  meas tran suma find dsum at=ta2
-  meas tran sumb find dsum at=tb2
-  let sa = 0.06 / (ta2 - ta1)
-  let sb = 0.06 / (tb1 - tb2)
-  let t0 = ta2 + 0.03 / sa
-  let t1 = tb2 - 0.03 / sb
-  let l = t1 - t0
-  let step = (sumb - suma) / 1000
-  let tdc = tc - t0
-  let tdq = tq - t0
-  echo "1 $ii $&l $&step $&sa $&sb $&tdc $&tdq" >> reversals.txt
-  let hv = v(half)[0]
-  * SUM against VCM in mV (meas keeps seven digits)
-  let dsum = 1000 * (v(xdut.sum) - v(vcm))
-  let p1 = vtl + 0.09
-  let p2 = vtl + 0.03
-  meas tran ta1 when v(xdut.ramp)=$&p1 fall=$k
-  meas tran ta2 when v(xdut.ramp)=$&p2 fall=$k
-  meas tran tb2 when v(xdut.ramp)=$&p2 rise=$k
-  meas tran tb1 when v(xdut.ramp)=$&p1 rise=$k
-  meas tran tc when v(xdut.cl)=$&hv fall=$k
-  meas tran tq when v(xdut.q)=$&hv fall=$k
-  meas tran suma find dsum at=ta2
-  meas tran sumb find dsum at=tb2
-  let sa = 0.06 / (ta2 - ta1)
-  let sb = 0.06 / (tb1 - tb2)
-  let t0 = ta2 + 0.03 / sa
-  let t1 = tb2 - 0.03 / sb
-  let l = t1 - t0
-  let step = (suma - sumb) / 1000
-  let tdc = tc - t0
-  let tdq = tq - t0
-  echo "0 $ii $&l $&step $&sa $&sb $&tdc $&tdq" >> reversals.txt
+.include $ROOT/model/reversal_upper.inc
+.include $ROOT/model/reversal_lower.inc
 .endc
 .end
