@@ -441,6 +441,21 @@ module jujora_digital_tb;
     if (code == OK) expect_truth(p, g);
   endtask
 
+  // the reset released: every output known, every register read against the model and as 0
+  task automatic release_reset();
+    logic [31:0] v;
+    #20 presetn = 1;
+    clocks(3);
+    reset_x += unknown_outputs();
+    count_x = 1;
+    check_all();
+    for (int a = 0; a < 6; a++) begin
+      rd_check(8'(4 * a), v);
+      check(v === 32'h0, case_name, $sformatf("register 0x%02h reads %h after reset", 4 * a, v));
+    end
+    count_x = 0;
+  endtask
+
   // --- the cases -------------------------------------------------------------------------------
   logic [7:0] bad_addr[8] = '{8'h18, 8'h1C, 8'h40, 8'hFC, 8'h01, 8'h02, 8'h06, 8'h13};
 
@@ -462,17 +477,8 @@ module jujora_digital_tb;
           "reset", "outputs not at their reset values");
     penable = 0; pwrite = 0; paddr = 0; pwdata = 0;
     @(negedge clk);
-    #20 presetn = 1;
-    clocks(3);
-    reset_x += unknown_outputs();
-    count_x = 1;
     case_name = "reset_reads";
-    check_all();
-    for (int a = 0; a < 6; a++) begin
-      rd_check(8'(4 * a), v);
-      check(v === 32'h0, case_name, $sformatf("register 0x%02h reads %h after reset", 4 * a, v));
-    end
-    count_x = 0;
+    release_reset();
 
     // --- register reads and writes ----------------------------------------------------------
     case_name = "registers";
@@ -672,16 +678,7 @@ module jujora_digital_tb;
           "outputs not at their reset values");
     clocks(3);
     reset_x += unknown_outputs();
-    #20 presetn = 1;
-    clocks(3);
-    reset_x += unknown_outputs();
-    count_x = 1;
-    check_all();
-    for (int a = 0; a < 6; a++) begin
-      rd_check(8'(4 * a), v);
-      check(v === 32'h0, case_name, $sformatf("register 0x%02h reads %h after reset", 4 * a, v));
-    end
-    count_x = 0;
+    release_reset();
     // and it converts again
     wr(A_CTRL, ctrl(1, 2'b01, 2'b00, 0));
     clocks(600);
