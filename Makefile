@@ -14,6 +14,8 @@
 #                  3 minutes; build/flow/); prints violations, setup and hold slack
 #   make layout    the drawn blocks: each layout/CELL.tcl run in Magic writes build/layout/CELL.gds
 #   make extract   the drawn blocks extracted (build/extracted/CELL.merged.spice) for the channel
+#   make wiring    the drawn core's wiring capacitance for its blocks' leaf benches
+#                  (build/wiring/, from the extraction by layout/wiring.py)
 #   make pngs      the layout pictures in doc/ (generated from build/layout by layout/png.py)
 #   make crossings each block's shortest bench at the crossings beyond the three corners, once
 #                  (outside CI, 30 minutes with CROSS_JOBS=3); writes doc/crossings.md
@@ -27,7 +29,7 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extract pngs convert test test-measure test-rtl logic-bench flow signoff crossings datasheet clean
+.PHONY: all rtl layout extract wiring pngs convert test test-measure test-rtl logic-bench flow signoff crossings datasheet clean
 
 all: rtl
 
@@ -65,6 +67,19 @@ extract: layout
 	for c in $(LAYOUT_CELLS); do signoff extract signoff/$$c.toml $$c && \
 	  $(PYTHON) layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.merged.spice \
 	  || exit 1; done
+
+# The drawn core's wiring for the leaf benches of its blocks (comparator, integ_loop, dump_loop):
+# layout/wiring.py carries the extracted core's capacitors on each block's nets onto the bench's copy
+# of that block, build/wiring/BENCH.inc, which the bench includes
+WIRING_CORE := build/extracted/osc_core.spice
+wiring: extract
+	mkdir -p build/wiring
+	$(PYTHON) layout/wiring.py $(WIRING_CORE) cir/osc_core.sp benches/comparator.sp \
+	  XCMPH:XCH XCMPL:XCL -o build/wiring/comparator.inc
+	$(PYTHON) layout/wiring.py $(WIRING_CORE) cir/osc_core.sp benches/integ_loop.sp \
+	  XINT:XINT XCMPH:XCMPH XCMPL:XCMPL --net SUM=sum -o build/wiring/integ_loop.inc
+	$(PYTHON) layout/wiring.py $(WIRING_CORE) cir/osc_core.sp benches/dump_loop.sp \
+	  XDB:XDB --net DUMP=dump -o build/wiring/dump_loop.inc
 
 pngs: layout
 	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/png.py build/layout/$$c.gds doc/$${c}_layout.png; done
@@ -114,7 +129,7 @@ flow:
 # into its own log, printed after the channel's run; any that fails fails the target.
 BLOCK_CONFIGS := $(filter-out signoff/jujora.toml,$(CONFIGS))
 
-signoff: rtl extract
+signoff: rtl extract wiring
 	mkdir -p build
 	status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
@@ -134,7 +149,7 @@ CROSSINGS := ss_cold_3v6:ss_cold:--at@vdd=3.6 ss_hot_2v7:ss_cold:--at@temp=85 \
              ss_pass_bcs:ss_pass_bcs: ff_pass_wcs:ff_pass_wcs:
 CROSS_JOBS ?= 2
 
-crossings: rtl
+crossings: rtl wiring
 	set -e; for c in $(CROSSINGS); do \
 	  name=$${c%%:*}; rest=$${c#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
 	  signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $$corner $${at/@/ } \

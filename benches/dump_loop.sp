@@ -1,11 +1,12 @@
 dump_loop: loop gain of the dump follower with the steering load on DUMP
 * dump_buf as in osc_core (FB tied back to DUMP), VCM at 1.05 V through 1 kOhm with 1 nF, IB from
 * the bias block. DUMP carries the steering side of latch_steer: SW3 on from ISRC and SW2 off from
-* ISNK (gates at VDD and VSS), each mirror output with its cascode drain and wire (20 fF), and
-* 12 fF of DUMP wire. The idle mirror output is the bench's current at the block's boundary, at
-* the largest current (1 kOhm sensor, 20 uA): first sourced into DUMP (Q low, ISRC idle; dump_buf
-* sinks it), then drawn out of DUMP (Q high, ISNK idle; dump_buf sources it), through the same
-* on switch (SW2 and SW3 are alike).
+* ISNK (gates at VDD and VSS), each mirror output with its cascode drain and wire (20 fF). The idle
+* mirror output is the bench's current at the block's boundary, at the largest current (1 kOhm
+* sensor, 20 uA): first sourced into DUMP (Q low, ISRC idle; dump_buf sinks it), then drawn out of
+* DUMP (Q high, ISNK idle; dump_buf sources it), through the same on switch (SW2 and SW3 are
+* alike). The follower carries the drawn core's wiring: the extracted
+* core's capacitors on its nets (build/wiring/dump_loop.inc, `make wiring`).
 * Loop break: Middlebrook's double injection between DUMP (y, the return side) and FB (x, the
 * forward side, a gate): a series voltage source (Tv = -v(y)/v(x)) and a current into DUMP
 * (Ti = i_y/i_x, both currents flowing away from the injection point), T = (Tv Ti - 1) /
@@ -36,7 +37,7 @@ IIDLE 0 isrc {iidle}
 CSRC isrc 0 20f
 CSNK isnk 0 20f
 RSNK isnk vcm 1G
-CWD dump 0 12f
+.include $ROOT/build/wiring/dump_loop.inc
 .save v(dump) v(fb) v(vcm) i(vinj)
 .control
 * --- idle current sourced into DUMP

@@ -12,7 +12,8 @@
 * sinks as much as it must. Gain about 60 dB holds DUMP within a millivolt of VCM plus the
 * offset over the +-25 uA of load (offset budget 10 mV). Rz in series with Cc moves the
 * right-half-plane zero into the left half plane; the load (switch junctions, mirror outputs,
-* about 0.2 pF) leaves the second pole far above the 15 MHz crossover, for PM >= 60 deg.
+* about 0.2 pF) leaves the second pole above the crossover (5 to 7 MHz with the drawn wiring),
+* for PM >= 60 deg.
 * Currents at tt: IB 5 uA, tail 10 uA, output stage 35 uA: 50 uA (budget 60 uA).
 
 .subckt dump_buf VCM FB DUMP IB VDD VSS
@@ -31,8 +32,10 @@ XMN4 D2 D1 VSS VSS sg13_hv_nmos w=2u l=2u
 * the first stage's level) and a PMOS source of 35 uA (7 x)
 XMN5 DUMP D2 VSS VSS sg13_hv_nmos w=28u l=2u ng=2
 XMP6 DUMP IB VDD VDD sg13_hv_pmos w=70u l=2u ng=7
-* --- compensation: Cc 0.6 pF of cap_cmim (20 x 20 um) with Rz, rppd 1 um x 10 um (2.6 kOhm)
-XCC D2 CZ cap_cmim w=20u l=20u
-XRZ CZ DUMP VSS rppd w=1u l=10u b=0
+* --- compensation: Cc 0.86 pF of cap_cmim (24 x 24 um) with Rz, rppd 1 um x 16 um (4.2 kOhm):
+* with the drawn core's wiring on D2 (30 fF) and DUMP (73 fF) the first cut's 0.6 pF and 2.6 kOhm
+* left 58.9 deg at ss_cold (dump_loop with build/wiring/dump_loop.inc); this 66 deg
+XCC D2 CZ cap_cmim w=24u l=24u
+XRZ CZ DUMP VSS rppd w=1u l=16u b=0
 * drawn inside osc_core (layout/osc_core.tcl): its wiring comes from the extracted core
 .ends dump_buf

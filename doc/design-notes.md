@@ -258,6 +258,16 @@ extraction): the hysteresis switches beside the second pair or in the first row 
 the current sources in the bottom row (Y +3.7 fF, NB +7 fF), a track pitch of 0.8 um (longer
 stubs) or 0.45 um (no change).
 
+**The dump follower's margin with its drawn wiring (design review R24).** The leaf benches of the
+drawn core's blocks had simulated their schematics with no wiring. `make wiring` (layout/wiring.py)
+now carries the extracted core's capacitors on each block's nets onto the bench's copy of the block
+(build/wiring/BENCH.inc). With the drawn follower's wiring (D2 30 fF, DUMP 73 fF, from the extraction
+of the core as drawn before the two-stage comparator) dump_loop read 71.3 / 58.9 / 73.2 deg at tt /
+ss_cold / ff_hot (schematic of dump_buf with the wiring), under the 60 deg row at ss_cold; it had read
+62.0 deg there with a 12 fF estimate. Fix: Cc from 0.6 to 0.86 pF and Rz from 2.6 to 4.2 kOhm
+(tried, ss_cold: 0.73 pF with 2.6 kOhm 61.2 deg; 0.6 pF with 3.6 kOhm 60.9; 0.86 pF with 3.1 kOhm
+64.0; 1.0 pF with 3.6 kOhm 66.6): 77.8 / 66.1 / 79.6 deg, crossover 6.2 / 5.2 / 7.3 MHz.
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
