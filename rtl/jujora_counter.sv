@@ -16,8 +16,14 @@
 //   en        channel enable, synchronous to clk; en low while busy ends the conversion at once
 //             with status no_osc
 //   sel_req   requested channel; taken into sel only while not busy
+//   mode_req  requested mode, 0 resistive, 1 capacitive; taken into mode only while not busy
+//   ref_req   requested reference reading (1: the on-chip RREF in place of the selected input);
+//             taken into ref only while not busy
 //   osc       OSC_D, the oscillator at the logic level, asynchronous to clk
 //   sel       the held channel select that drives the mux
+//   mode      the held mode (the channel's MODE)
+//   ref       the held reference request (the channel's REF); `ref` is a keyword of
+//             SystemVerilog, so the port is written as the escaped identifier \ref
 //   n_per     whole OSC periods counted (saturates at 2^20 - 1)
 //   n_clk     CLK periods from the first to the last counted rising edge (saturates at 2^24 - 1)
 //   done      high from the end of a conversion until the next start
@@ -29,12 +35,14 @@
 //   1. osc passes a two-flop synchroniser; a rising edge is the synchronised osc going 0 -> 1 (a
 //      third flop holds the previous value). Every edge is seen the same 2..3 CLK late, so the
 //      delay drops out of n_clk; each level must last >= 1.5 CLK to be caught (design review R9).
-//   2. Any change of sel and any rise of en (re)start a settling wait, during which the mux, the
-//      V2I and the mirror settle after a channel change (design review R5); while en is low the
-//      wait is held at its start. Its length comes from the gate code held at start, the way the
+//   2. Any change of sel, mode or ref (a channel change: the three are taken together, only
+//      while not busy) and any rise of en (re)start a settling wait, during which the mux, the
+//      V2I, the mirror and the core settle after a channel change (design review R5; a change of
+//      mode or ref switches the core's mode or the mux's RREF); while en is low the wait is held
+//      at its start. Its length comes from the gate code held at start, the way the
 //      25 us gate stands beside the long gates (design review R14): 500 CLK (50 us) with gate
-//      code 00, for benches; 5000 CLK (0.5 ms) with the others. It counts from the last change of
-//      sel or rise of en, so a start after that long begins at once; otherwise the conversion
+//      code 00, for benches; 5000 CLK (0.5 ms) with the others. It counts from the last channel
+//      change or rise of en, so a start after that long begins at once; otherwise the conversion
 //      waits until it has run out.
 //   3. The first period is dropped: the first rising edge after the wait only arms, and counting
 //      starts at the next one, the end of a whole period begun after the wait.
@@ -60,8 +68,12 @@ module jujora_counter (
     input  logic [1:0]  gate,
     input  logic        en,
     input  logic [1:0]  sel_req,
+    input  logic        mode_req,
+    input  logic        ref_req,
     input  logic        osc,
     output logic [1:0]  sel,
+    output logic        mode,
+    output logic        \ref ,
     output logic [19:0] n_per,
     output logic [23:0] n_clk,
     output logic        done,
@@ -106,14 +118,15 @@ module jujora_counter (
   // --- control --------------------------------------------------------------------------------
   logic        en_prev;       // en one CLK ago, for its rise
   logic        start_armed;   // start has been seen low since the last conversion began
-  logic [12:0] settled;       // CLK since the last change of sel or rise of en, saturating
+  logic [12:0] settled;       // CLK since the last channel change or rise of en, saturating
   logic [14:0] watchdog;      // CLK since the last rising edge (or the start)
   logic [23:0] t_clk;         // CLK since the first counted edge, saturating
   logic [2:0]  period;        // CLK since the last counted edge, saturating at 4
   logic        over_range, overflow;
 
   wire begin_conv = !busy && start && start_armed;
-  wire sel_change = !busy && (sel_req != sel);
+  // a channel change: the select, the mode or the reference request differs from the held one
+  wire chan_change = !busy && (sel_req != sel || mode_req != mode || ref_req != \ref );
 
   // a conversion ends on this CLK: (code, whether it ends)
   logic       finish;
@@ -139,6 +152,8 @@ module jujora_counter (
     if (!rst_n) begin
       state       <= IDLE;
       sel         <= 2'b00;
+      mode        <= 1'b0;
+      \ref        <= 1'b0;
       n_per       <= '0;
       n_clk       <= '0;
       done        <= 1'b0;
@@ -157,9 +172,13 @@ module jujora_counter (
       en_prev <= en;
       if (!start) start_armed <= 1'b1;
 
-      // held channel select and the settling wait
-      if (sel_change) sel <= sel_req;
-      if (!en || sel_change || (en && !en_prev)) settled <= '0;
+      // held channel select, mode and reference request, and the settling wait
+      if (chan_change) begin
+        sel   <= sel_req;
+        mode  <= mode_req;
+        \ref  <= ref_req;
+      end
+      if (!en || chan_change || (en && !en_prev)) settled <= '0;
       else if (settled < SETTLE_CLK)             settled <= settled + 1'b1;
 
       // watchdog: CLK since the last rising edge while busy

@@ -12,6 +12,11 @@
 //   en        the channel's EN (through lshift_up), from CTRL.EN
 //   sel       the channel's SEL[1:0] (through lshift_up), the counter's held select: it follows
 //             CTRL.CHAN only while no conversion runs
+//   mode      the channel's MODE (through lshift_up; 1 capacitive), the counter's held mode: it
+//             follows CTRL.MODE only while no conversion runs
+//   ref       the channel's REF (through lshift_up; 1 reads RREF), the counter's held reference
+//             request: it follows CTRL.REF only while no conversion runs. `ref` is a keyword of
+//             SystemVerilog, so the port is written as the escaped identifier \ref
 
 `timescale 10ns/10ns
 
@@ -29,21 +34,24 @@ module jujora_digital (
     output logic        irq,
     input  logic        osc,
     output logic        en,
-    output logic [1:0]  sel
+    output logic [1:0]  sel,
+    output logic        mode,
+    output logic        \ref
 );
 
   logic        start;
   logic [1:0]  gate, sel_req, status;
   logic [19:0] n_per;
   logic [23:0] n_clk;
-  logic        done, busy;
+  logic        done, busy, mode_req, ref_req;
 
   jujora_regs regs (
       .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-      .irq, .en, .start, .gate, .sel_req, .sel, .n_per, .n_clk, .done, .busy, .status);
+      .irq, .en, .start, .gate, .sel_req, .mode_req, .ref_req, .sel, .mode, .\ref (\ref ), .n_per,
+      .n_clk, .done, .busy, .status);
 
   jujora_counter counter (
-      .clk(pclk), .rst_n(presetn), .start, .gate, .en, .sel_req, .osc, .sel, .n_per, .n_clk,
-      .done, .busy, .status);
+      .clk(pclk), .rst_n(presetn), .start, .gate, .en, .sel_req, .mode_req, .ref_req, .osc, .sel,
+      .mode, .\ref (\ref ), .n_per, .n_clk, .done, .busy, .status);
 
 endmodule

@@ -23,11 +23,17 @@
 //        [5:4]  CHAN     requested channel, IN0..IN3; the counter takes it into SEL while not busy
 //        [9:8]  GATE     gate code for the next START: 00 = 25 us after a 50 us settling wait
 //                        (benches), 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms
+//        [12]   MODE     requested mode, 0 resistive, 1 capacitive (the capacitive sensor on CS)
+//        [13]   REF      1: read the on-chip reference resistor RREF in place of the selected
+//                        input. The counter takes CHAN, MODE and REF together while not busy;
+//                        a change of any of them is a channel change (a new settling wait)
 //   0x04 STATUS      read-only, reset 0x0000_0000
 //        [0]    BUSY     a conversion is running
 //        [1]    DONE     a conversion has ended (until the next START)
 //        [3:2]  CODE     with DONE: 00 ok, 01 no_osc, 10 over_range, 11 overflow
 //        [5:4]  SEL      the held channel select that drives the mux
+//        [6]    MODE     the held mode that drives the channel's MODE
+//        [7]    REF      the held reference request that drives the channel's REF
 //   0x08 N_PER       read-only, reset 0: [19:0] whole OSC periods counted
 //   0x0C N_CLK       read-only, reset 0: [23:0] CLK periods over those n_per periods
 //                    (both valid with DONE and held until the next START, so two reads of a
@@ -61,8 +67,12 @@ module jujora_regs (
     output logic        start,
     output logic [1:0]  gate,
     output logic [1:0]  sel_req,
-    // from the counter
+    output logic        mode_req,
+    output logic        ref_req,
+    // from the counter (`ref` is a keyword of SystemVerilog: the escaped identifier \ref)
     input  logic [1:0]  sel,
+    input  logic        mode,
+    input  logic        \ref ,
     input  logic [19:0] n_per,
     input  logic [23:0] n_clk,
     input  logic        done,
@@ -101,6 +111,8 @@ module jujora_regs (
       start     <= 1'b0;
       gate      <= 2'b00;
       sel_req   <= 2'b00;
+      mode_req  <= 1'b0;
+      ref_req   <= 1'b0;
       done_if   <= 1'b0;
       done_ie   <= 1'b0;
       done_prev <= 1'b0;
@@ -109,9 +121,11 @@ module jujora_regs (
       // START is a one-CLK pulse to the counter, which begins only when it is not busy
       start <= wr_ok && paddr == A_CTRL && pwdata[1];
       if (wr_ok && paddr == A_CTRL) begin
-        en      <= pwdata[0];
-        sel_req <= pwdata[5:4];
-        gate    <= pwdata[9:8];
+        en       <= pwdata[0];
+        sel_req  <= pwdata[5:4];
+        gate     <= pwdata[9:8];
+        mode_req <= pwdata[12];
+        ref_req  <= pwdata[13];
       end
       if (wr_ok && paddr == A_INT_ENABLE) done_ie <= pwdata[0];
       // the end of a conversion wins over a clear on the same CLK
@@ -127,8 +141,9 @@ module jujora_regs (
     prdata = '0;
     if (access && !pwrite)
       case (paddr)
-        A_CTRL:       prdata = {22'd0, gate, 2'b00, sel_req, 2'b00, 1'b0, en};
-        A_STATUS:     prdata = {26'd0, sel, status, done, busy};
+        A_CTRL:       prdata = {18'd0, ref_req, mode_req, 2'b00, gate, 2'b00, sel_req, 2'b00,
+                                1'b0, en};
+        A_STATUS:     prdata = {24'd0, \ref , mode, sel, status, done, busy};
         A_N_PER:      prdata = {12'd0, n_per};
         A_N_CLK:      prdata = {8'd0, n_clk};
         A_INT_STATUS: prdata = {31'd0, done_if};

@@ -6,7 +6,9 @@
 // change or a rise of EN, 50 us with gate code 00 and 0.5 ms with the others, taken from the code
 // held at start and counted from the change; OSC stuck low and stuck high; OSC stopping mid-gate;
 // OSC at CLK/2.5; EN dropped for 1 ms during a 2.5 ms gate (no_osc, never a reading); SEL
-// requested while busy; a start held high; counts saturating; reset with every input unknown.
+// requested while busy; MODE and REF changed while idle (each a channel change: the wait, 50 us and
+// 0.5 ms, and the dropped period) and requested while busy (held until done, then a new wait); a
+// start held high; counts saturating; reset with every input unknown.
 // Prints one line for each failed check (`FAIL <case>: ...`), then `reset_x = N` (output bits
 // that were X or Z after reset) and `failures = N` (failed checks), and last
 // `logic bench jujora_counter_tb: end` (make logic-bench fails without it).
@@ -23,13 +25,15 @@ module jujora_counter_tb;
 
   logic clk = 1'b0, rst_n, start, en, osc;
   logic [1:0] gate, sel_req;
+  logic mode_req, ref_req;
   logic [1:0] sel, status;
+  logic mode, ref_held;
   logic [19:0] n_per;
   logic [23:0] n_clk;
   logic done, busy;
 
-  jujora_counter dut (.clk, .rst_n, .start, .gate, .en, .sel_req, .osc, .sel, .n_per, .n_clk,
-                      .done, .busy, .status);
+  jujora_counter dut (.clk, .rst_n, .start, .gate, .en, .sel_req, .mode_req, .ref_req, .osc,
+                      .sel, .mode, .\ref (ref_held), .n_per, .n_clk, .done, .busy, .status);
 
   always #(TCLK / 2) clk = ~clk;
 
@@ -128,17 +132,19 @@ module jujora_counter_tb;
   // a conversion started after a change (of sel, or a rise of en) at CLK t_change, with OSC at
   // 5 us (50 CLK): done no sooner than the wait, the dropped period and the gate, and no later
   // than the wait, up to three periods (arming, the dropped one, the closing edge) and the gate
-  // a channel request while idle: sel must follow it within 2 CLK; `lead` CLK after the change
-  // a conversion with gate code g starts, and must end with status ok; returns the CLK counts at
-  // the change, the start and the end
-  task automatic change_and_convert(input string name, input logic [1:0] s, input int lead,
+  // a channel request {ref, mode, sel} while idle: the held sel, mode and ref must follow it within
+  // 2 CLK; `lead` CLK after the change a conversion with gate code g starts, and must end with
+  // status ok; returns the CLK counts at the change, the start and the end
+  task automatic change_and_convert(input string name, input logic [3:0] c, input int lead,
                                     input logic [1:0] g, output longint t_change,
                                     output longint t0, output longint t1);
     @(negedge clk);
-    sel_req = s;
+    {ref_req, mode_req, sel_req} = c;
     t_change = clk_count;
     clocks(2);
-    check(sel === s, name, "sel did not follow sel_req while idle");
+    check({ref_held, mode, sel} === c, name,
+          $sformatf("ref, mode, sel %b%b%b did not follow the request %b while idle", ref_held,
+                    mode, sel, c));
     clocks(lead - 2);
     pulse_start(g, t0);
     wait_done(name, SETTLE + (g == 2'b00 ? GATE_25US : GATE_2M5) + 300, t1);
@@ -155,17 +161,17 @@ module jujora_counter_tb;
                     t1 - t_change, wait_clk));
   endtask
 
-  // the selected channel never moves while busy
-  logic [1:0] sel_at_start;
+  // the selected channel (sel, mode, ref) never moves while busy
+  logic [3:0] sel_at_start;
   int sel_moved = 0;
   always @(negedge clk) begin
-    if (busy === 1'b1 && sel !== sel_at_start) sel_moved++;
-    if (busy !== 1'b1) sel_at_start = sel;
+    if (busy === 1'b1 && {ref_held, mode, sel} !== sel_at_start) sel_moved++;
+    if (busy !== 1'b1) sel_at_start = {ref_held, mode, sel};
   end
 
   // output bits that are X or Z now
   function automatic int unknown_bits();
-    logic [51:0] all = {sel, n_per, n_clk, done, busy, status};
+    logic [53:0] all = {sel, mode, ref_held, n_per, n_clk, done, busy, status};
     int n = 0;
     for (int i = 0; i < $bits(all); i++) if (all[i] !== 1'b0 && all[i] !== 1'b1) n++;
     return n;
@@ -181,15 +187,20 @@ module jujora_counter_tb;
     gate = 2'bxx;
     en = 1'bx;
     sel_req = 2'bxx;
+    mode_req = 1'bx;
+    ref_req = 1'bx;
     #1;
     reset_x += unknown_bits();             // asynchronous reset: defined at once
     clocks(3);
     reset_x += unknown_bits();
     check(done === 1'b0 && busy === 1'b0 && status === 2'b00 && n_per === 0 && n_clk === 0
-          && sel === 2'b00, "reset", "outputs not at their reset values");
+          && sel === 2'b00 && mode === 1'b0 && ref_held === 1'b0, "reset",
+          "outputs not at their reset values");
     start = 1'b0;
     en = 1'b0;
     sel_req = 2'b01;
+    mode_req = 1'b0;
+    ref_req = 1'b0;
     osc_mode = 0;
     clocks(2);
     rst_n = 1'b1;
@@ -211,23 +222,23 @@ module jujora_counter_tb;
     name = "settling_wait_gate_25us";
     osc_mode = 0;
     osc_period_ns = 5000.0;
-    change_and_convert(name, 2'b10, 2, 2'b00, t_sel, t0, t1);
+    change_and_convert(name, 4'b0010, 2, 2'b00, t_sel, t0, t1);
     check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
 
     // gate code 01: 0.5 ms from the change
     name = "settling_wait_gate_2m5";
-    change_and_convert(name, 2'b01, 2, 2'b01, t_sel, t0, t1);
+    change_and_convert(name, 4'b0001, 2, 2'b01, t_sel, t0, t1);
     check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
 
     // the wait counts from the change, not from the start: started 200 us after the change, gate
     // code 00 begins at once, gate code 01 still waits out 0.5 ms from the change
     name = "settling_wait_from_change_00";
-    change_and_convert(name, 2'b11, 2000, 2'b00, t_sel, t0, t1);
+    change_and_convert(name, 4'b0011, 2000, 2'b00, t_sel, t0, t1);
     check(t1 - t0 <= 3 * 50 + GATE_25US + 10, name,
           $sformatf("done %0d CLK after start: waited though 200 us had passed", t1 - t0));
 
     name = "settling_wait_from_change_01";
-    change_and_convert(name, 2'b10, 2000, 2'b01, t_sel, t0, t1);
+    change_and_convert(name, 4'b0010, 2000, 2'b01, t_sel, t0, t1);
     check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
 
     // --- OSC stuck and stopping -------------------------------------------------------------------
@@ -315,6 +326,68 @@ module jujora_counter_tb;
     check(sel === 2'b11, name, "sel did not take the request after done");
     pulse_start(2'b00, t0);
     wait_done(name, SETTLE + GATE_25US + 300, t1);
+    check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
+
+    // --- MODE and REF, each a channel change ------------------------------------------------------
+    // while idle: the held mode or ref follows at once, and the next conversion waits 50 us (gate
+    // code 00) or 0.5 ms (01) from the change and drops its first period; the channel is long
+    // settled before each change, so only the change itself can make the wait
+    name = "mode_change_idle_gate_25us";
+    change_and_convert(name, 4'b0111, 2, 2'b00, t_sel, t0, t1);     // MODE 1
+    check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
+    name = "mode_change_idle_gate_2m5";
+    change_and_convert(name, 4'b0011, 2, 2'b01, t_sel, t0, t1);     // MODE back to 0
+    check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
+    name = "ref_change_idle_gate_25us";
+    change_and_convert(name, 4'b1011, 2, 2'b00, t_sel, t0, t1);     // REF 1
+    check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
+    name = "ref_change_idle_gate_2m5";
+    change_and_convert(name, 4'b0011, 2, 2'b01, t_sel, t0, t1);     // REF back to 0
+    check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
+
+    // requested while busy: held until done, then taken, and the next conversion waits again
+    name = "mode_change_while_busy";
+    sel_moved = 0;
+    pulse_start(2'b01, t0);
+    clocks(3000);
+    mode_req = 1'b1;
+    clocks(100);
+    check(mode === 1'b0, name, "mode followed mode_req while busy");
+    wait_done(name, GATE_2M5 + 500, t1);
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+    check(sel_moved == 0, name, $sformatf("sel, mode or ref moved %0d times while busy", sel_moved));
+    clocks(2);
+    t_sel = clk_count;
+    check(mode === 1'b1, name, "mode did not take the request after done");
+    pulse_start(2'b00, t0);
+    wait_done(name, SETTLE + GATE_25US + 300, t1);
+    check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
+    check(status === 2'b00, name, $sformatf("after the change: status %b, expected ok", status));
+
+    name = "ref_change_while_busy";
+    sel_moved = 0;
+    clocks(6000);                          // long settled: the gate begins at once
+    pulse_start(2'b01, t0);
+    clocks(3000);
+    ref_req = 1'b1;
+    clocks(100);
+    check(ref_held === 1'b0, name, "ref followed ref_req while busy");
+    wait_done(name, GATE_2M5 + 500, t1);
+    check(status === 2'b00, name, $sformatf("status %b, expected ok", status));
+    check(t1 - t0 <= GATE_2M5 + 3 * 50 + 10, name,
+          $sformatf("done %0d CLK after start: the request while busy made a wait", t1 - t0));
+    check(sel_moved == 0, name, $sformatf("sel, mode or ref moved %0d times while busy", sel_moved));
+    clocks(2);
+    t_sel = clk_count;
+    check(ref_held === 1'b1 && mode === 1'b1, name, "ref did not take the request after done");
+    pulse_start(2'b01, t0);
+    wait_done(name, SETTLE + GATE_2M5 + 300, t1);
+    check_wait(name, t_sel, t1, SETTLE, GATE_2M5);
+    check(status === 2'b00, name, $sformatf("after the change: status %b, expected ok", status));
+
+    // both back to 0 in one change while idle: one wait
+    name = "mode_ref_back_together";
+    change_and_convert(name, 4'b0011, 2, 2'b00, t_sel, t0, t1);
     check_wait(name, t_sel, t1, SETTLE_BENCH, GATE_25US);
 
     // --- start held high gives one conversion ------------------------------------------------------

@@ -2,9 +2,10 @@
 // APB3 registers and the reciprocal counter) around a reference model written here.
 //
 // The bench plays the microcontroller (an APB3 master with read and write tasks), the channel (an
-// oscillator whose period follows the selected input and which runs only while EN is high, after a
-// 20 us start-up), and the 10 MHz CLK. Every register read over APB is compared with the reference
-// model at the CLK of the read; the pins en, sel and irq are compared with it at every CLK.
+// oscillator whose period follows the selected input, RREF's with REF, a capacitive sensor's with
+// MODE, and which runs only while EN is high, after a 20 us start-up), and the 10 MHz CLK. Every
+// register read over APB is compared with the reference model at the CLK of the read; the pins
+// en, sel, mode, ref and irq are compared with it at every CLK.
 //
 // The reference model is behavioural and works from the counter's and the registers' documented
 // behaviour (the headers of rtl/jujora_counter.sv and rtl/jujora_regs.sv), not from their flops:
@@ -22,8 +23,12 @@
 // high (gate codes 00 and 11: the 2 ms watchdog); OSC stopping mid-gate; OSC at CLK/2.5
 // (over_range) and at 2.2 MHz (ok); EN dropped for 1 ms mid-conversion (no_osc, never a good
 // reading, and the next conversion waits from EN's rise); SEL changed while busy (held until done,
-// then the wait restarts); START written again and again while busy (one conversion); the done
-// interrupt, its enable and its write-1-to-clear clear; a reset mid-conversion.
+// then the wait restarts); MODE and REF, each a channel change: written while idle (the pins and
+// STATUS follow, and the conversion waits 50 us or 0.5 ms from the change and drops its first
+// period, timed at the device's own done against the change at its pins), and written while busy
+// (held until done, then a new wait), with the readings of a capacitive sensor and of RREF; START
+// written again and again while busy (one conversion); the done interrupt, its enable and its
+// write-1-to-clear clear; a reset mid-conversion.
 //
 // Reset test: with every input but PSEL unknown (the APB master holds PSEL low, the bus idle),
 // every output bit of jujora_digital that is X or Z while PRESETn is low and after it rises, and
@@ -58,9 +63,17 @@ module jujora_digital_tb;
     endcase
   endfunction
 
+  // CTRL with MODE and REF
+  function automatic logic [31:0] ctrl_mr(input logic en, input logic [1:0] chan,
+                                         input logic [1:0] gate, input logic start,
+                                         input logic mode, input logic ref_);
+    return {18'd0, ref_, mode, 2'b00, gate, 2'b00, chan, 2'b00, start, en};
+  endfunction
+
+  // CTRL in the resistive mode on the selected input (MODE 0, REF 0)
   function automatic logic [31:0] ctrl(input logic en, input logic [1:0] chan,
                                       input logic [1:0] gate, input logic start);
-    return {22'd0, gate, 2'b00, chan, 2'b00, start, en};
+    return ctrl_mr(en, chan, gate, start, 1'b0, 1'b0);
   endfunction
 
   // --- the device ----------------------------------------------------------------------------
@@ -69,9 +82,10 @@ module jujora_digital_tb;
   logic [31:0] pwdata, prdata;
   logic pready, pslverr, irq, en;
   logic [1:0] sel;
+  logic mode, ref_pin;                       // the pins mode and ref
 
   jujora_digital dut (.pclk(clk), .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
-                      .pready, .pslverr, .irq, .osc, .en, .sel);
+                      .pready, .pslverr, .irq, .osc, .en, .sel, .mode, .\ref (ref_pin));
 
   always #(TCLK / 2) clk = ~clk;             // rising edges at 50 + 100 k ns
 
@@ -89,9 +103,12 @@ module jujora_digital_tb;
 
   // --- the channel's oscillator --------------------------------------------------------------
   // osc_mode: 0 runs at the period of the selected input (or period_ns when it is > 0) while EN
-  // is high, 20 us after EN rose; 1 stuck low; 2 stuck high. Edges fall at ideal times from the
+  // is high, 20 us after EN rose: with MODE high that of a 10 pF capacitive sensor (8.5 us), with
+  // REF high (MODE low) that of RREF (10 kOhm, 5 us); 1 stuck low; 2 stuck high. Edges fall at ideal times from the
   // last (re)start, moved 2 ns off where one would come within 1 ns of a rising CLK edge.
   real chan_period_ns[4] = '{500.0, 5000.0, 50000.0, 500000.0};   // 1 k, 10 k, 100 k, 1 MOhm
+  localparam real CAP_PERIOD_NS = 8500.0;    // MODE 1: a 10 pF sensor
+  localparam real REF_PERIOD_NS = 5000.0;    // REF 1: RREF, 10 kOhm
   real period_ns = 0.0;
   int osc_mode = 1;
   realtime t_en_rise = 0;
@@ -102,8 +119,15 @@ module jujora_digital_tb;
     return (m < 1.0 || m > 99.0) ? t + 2.0 : t;
   endfunction
 
+  // the period of what the pins select
+  function automatic real chan_period(input logic [1:0] s, input logic m, input logic r);
+    if (m === 1'b1) return CAP_PERIOD_NS;
+    if (r === 1'b1) return REF_PERIOD_NS;
+    return chan_period_ns[s];
+  endfunction
+
   function automatic real osc_period();
-    return (period_ns > 0.0) ? period_ns : chan_period_ns[sel];
+    return (period_ns > 0.0) ? period_ns : chan_period(sel, mode, ref_pin);
   endfunction
 
   initial begin : oscillator
@@ -114,7 +138,7 @@ module jujora_digital_tb;
     osc = 1'bx;                              // unknown until the first reset ends
     wait (presetn === 1'b1);
     forever begin
-      if (osc_mode == 0 && en === 1'b1 && sel !== 2'bxx && $realtime - t_en_rise >= STARTUP_NS) begin
+      if (osc_mode == 0 && en === 1'b1 && ^{sel, mode, ref_pin} !== 1'bx && $realtime - t_en_rise >= STARTUP_NS) begin
         if (!running || osc_period() != p) begin
           running = 1;
           p = osc_period();
@@ -140,6 +164,10 @@ module jujora_digital_tb;
 
   // --- CLK count and OSC samples ---------------------------------------------------------------
   int clk_idx = 0;                           // number of the last rising CLK edge
+  int t_chan_pin = 0;                        // CLK at which sel, mode or ref last moved (pins)
+  int t_done_dut = 0;                        // CLK at which the device's counter last raised done
+  always @(sel or mode or ref_pin) t_chan_pin = clk_idx;
+  always @(posedge dut.done) t_done_dut = clk_idx;
   bit s0, s1, s2, s3;                        // OSC at CLK edges j, j-1, j-2, j-3
   always @(posedge clk) begin
     clk_idx = clk_idx + 1;
@@ -149,13 +177,15 @@ module jujora_digital_tb;
 
   // --- the reference model ---------------------------------------------------------------------
   // registers
-  bit m_en, m_start, m_ie, m_if;
+  bit m_en, m_start, m_ie, m_if, m_mode, m_ref;
   logic [1:0] m_chan, m_gate;
   // counter
   bit m_busy, m_done, m_armed, m_en_prev, m_over_range, m_overflow;
   logic [1:0] m_sel, m_status, m_gate_q;
+  bit m_mode_h, m_ref_h;  // the held mode and reference request
   int m_n_per, m_n_clk;
-  int t_quiet;            // CLK of the last channel change, EN rise, or CLK with EN low
+  int t_quiet;            // CLK of the last channel change (SEL, MODE or REF), EN rise, or CLK
+                          // with EN low
   int t_edge;             // CLK of the last acted-on edge while busy (or of the last idle CLK)
   int t_first;            // CLK of the first counted edge
   int t_counted;          // CLK of the last counted edge
@@ -172,7 +202,8 @@ module jujora_digital_tb;
   logic [31:0] w_data;
 
   task automatic model_reset();
-    m_en = 0; m_start = 0; m_ie = 0; m_if = 0; m_chan = 0; m_gate = 0;
+    m_en = 0; m_start = 0; m_ie = 0; m_if = 0; m_chan = 0; m_gate = 0; m_mode = 0; m_ref = 0;
+    m_mode_h = 0; m_ref_h = 0;
     m_busy = 0; m_done = 0; m_armed = 1; m_en_prev = 0; m_over_range = 0; m_overflow = 0;
     m_sel = 0; m_status = OK; m_gate_q = 0; m_n_per = 0; m_n_clk = 0;
     t_quiet = clk_idx; t_edge = clk_idx; t_first = 0; t_counted = 0; phase = 0;
@@ -190,8 +221,8 @@ module jujora_digital_tb;
   // the register as the model has it now
   function automatic logic [31:0] model_reg(input logic [7:0] a);
     case (a)
-      A_CTRL:       return ctrl(m_en, m_chan, m_gate, 1'b0);
-      A_STATUS:     return {26'd0, m_sel, m_status, m_done, m_busy};
+      A_CTRL:       return ctrl_mr(m_en, m_chan, m_gate, 1'b0, m_mode, m_ref);
+      A_STATUS:     return {24'd0, m_ref_h, m_mode_h, m_sel, m_status, m_done, m_busy};
       A_N_PER:      return m_n_per;
       A_N_CLK:      return m_n_clk;
       A_INT_STATUS: return {31'd0, m_if};
@@ -204,13 +235,13 @@ module jujora_digital_tb;
   // (a static task with int times: it runs at every CLK, and Icarus is quicker without a frame
   // a call; 2^31 CLK are 214 s, far beyond the bench)
   int j, settled, since_edge, counted_clk, wait_clk;
-  bit rise, begin_conv, sel_change, finish, done_rise;
+  bit rise, begin_conv, chan_change, finish, done_rise;
   logic [1:0] code;
   task model_step();
     j = clk_idx;
     rise = s2 && !s3;
     begin_conv = !m_busy && m_start && m_armed;
-    sel_change = !m_busy && m_chan != m_sel;
+    chan_change = !m_busy && {m_ref, m_mode, m_chan} != {m_ref_h, m_mode_h, m_sel};
     settled = j - 1 - t_quiet;                     // CLK quiet before this edge
     since_edge = j - 1 - t_edge;                   // CLK without an edge before this edge
     counted_clk = j - t_first;                     // CLK counted before this edge
@@ -232,9 +263,13 @@ module jujora_digital_tb;
     end
 
     // the quiet time restarts at a channel change, an EN rise, and at every CLK with EN low
-    if (!m_en || sel_change || (m_en && !m_en_prev)) t_quiet = j;
+    if (!m_en || chan_change || (m_en && !m_en_prev)) t_quiet = j;
     if (!m_busy || rise) t_edge = j;
-    if (sel_change) m_sel = m_chan;
+    if (chan_change) begin
+      m_sel = m_chan;
+      m_mode_h = m_mode;
+      m_ref_h = m_ref;
+    end
     if (!m_start) m_armed = 1;
     m_en_prev = m_en;
 
@@ -278,6 +313,8 @@ module jujora_digital_tb;
         m_start = w_data[1];
         m_chan = w_data[5:4];
         m_gate = w_data[9:8];
+        m_mode = w_data[12];
+        m_ref = w_data[13];
       end
       if (w_addr == A_INT_ENABLE) m_ie = w_data[0];
       if (w_addr == A_INT_STATUS && w_data[0] && !done_rise) m_if = 0;
@@ -292,7 +329,7 @@ module jujora_digital_tb;
   // moved at that rising edge, against it (each run of mismatches counts once). A CLK inside the
   // gate with no edge, no write, EN high and no limit near changes nothing in the model: such a
   // run of CLK (the long gates' time in Icarus) is passed over by the short way
-  bit bad_en = 0, bad_sel = 0, bad_irq = 0;
+  bit bad_en = 0, bad_sel = 0, bad_irq = 0, bad_mode = 0, bad_ref = 0;
   bit m_quiet = 0;
   int quiet_until = 0;
   string case_name = "reset";
@@ -305,18 +342,26 @@ module jujora_digital_tb;
         quiet_until = (t_edge + WATCHDOG - 1 < t_first + N_CLK_TOP - 1) ? t_edge + WATCHDOG - 1
                                                                        : t_first + N_CLK_TOP - 1;
       end
-      if ({en, sel, irq} !== {m_en, m_sel, m_if && m_ie}) begin
+      if ({en, sel, mode, ref_pin, irq} !== {m_en, m_sel, m_mode_h, m_ref_h, m_if && m_ie}) begin
         if ((en !== m_en) && !bad_en) fail(case_name, $sformatf("pin en %b, model %b", en, m_en));
         if ((sel !== m_sel) && !bad_sel)
           fail(case_name, $sformatf("pin sel %b, model %b", sel, m_sel));
+        if ((mode !== m_mode_h) && !bad_mode)
+          fail(case_name, $sformatf("pin mode %b, model %b", mode, m_mode_h));
+        if ((ref_pin !== m_ref_h) && !bad_ref)
+          fail(case_name, $sformatf("pin ref %b, model %b", ref_pin, m_ref_h));
         if ((irq !== (m_if && m_ie)) && !bad_irq)
           fail(case_name, $sformatf("pin irq %b, model %b", irq, m_if && m_ie));
         bad_en = en !== m_en;
         bad_sel = sel !== m_sel;
+        bad_mode = mode !== m_mode_h;
+        bad_ref = ref_pin !== m_ref_h;
         bad_irq = irq !== (m_if && m_ie);
       end else begin
         bad_en = 0;
         bad_sel = 0;
+        bad_mode = 0;
+        bad_ref = 0;
         bad_irq = 0;
       end
     end
@@ -427,18 +472,40 @@ module jujora_digital_tb;
           $sformatf("n_clk %0d outside the gate %0d plus a period", nc, gate_clk_of(g)));
   endtask
 
-  // a conversion on channel `chan` with gate code g, started with the channel's selection in the
-  // same write (the wait counts from the last change of the channel or rise of EN); STATUS is
-  // polled a few hundred times over the gate
-  task automatic convert(input string name, input logic [1:0] chan, input logic [1:0] g,
-                         input logic [1:0] code);
-    real p = (period_ns > 0.0) ? period_ns : chan_period_ns[chan];
+  // a conversion on channel `chan` with gate code g, MODE m and REF r, started with the channel's
+  // selection in the same write (the wait counts from the last change of the channel or rise of
+  // EN); STATUS is polled a few hundred times over the gate
+  task automatic convert_mr(input string name, input logic [1:0] chan, input logic [1:0] g,
+                            input logic [1:0] code, input logic m, input logic r);
+    real p = (period_ns > 0.0) ? period_ns : chan_period(chan, m, r);
     int poll = (gate_clk_of(g) / 200 > 50) ? gate_clk_of(g) / 200 : 50;
     case_name = name;
-    wr(A_CTRL, ctrl(1, chan, g, 1));
+    wr(A_CTRL, ctrl_mr(1, chan, g, 1, m, r));
     wait_end(SETTLE + gate_clk_of(g) + 4 * int'(p / TCLK) + WATCHDOG + poll, poll);
     expect_status(code);
     if (code == OK) expect_truth(p, g);
+  endtask
+
+  // the same in the resistive mode on the selected input
+  task automatic convert(input string name, input logic [1:0] chan, input logic [1:0] g,
+                         input logic [1:0] code);
+    convert_mr(name, chan, g, code, 1'b0, 1'b0);
+  endtask
+
+  // the conversion that has just ended waited out the settling wait after the last channel change
+  // at the pins (CLK t_chan_pin) and dropped its first period: the device's own done came no
+  // sooner than the wait, a period and the gate after the change, and no later than the wait,
+  // three periods (the arming edge, the dropped period, the closing edge) and the gate
+  task automatic expect_wait(input real p_ns, input logic [1:0] g);
+    int wait_clk = (g == 2'b00) ? SETTLE_BENCH : SETTLE;
+    int p = int'(p_ns / TCLK);
+    int d = t_done_dut - t_chan_pin;
+    check(d >= wait_clk + p + gate_clk_of(g), case_name,
+          $sformatf("done %0d CLK after the change, before the %0d CLK wait and a period", d,
+                    wait_clk));
+    check(d <= wait_clk + 3 * p + gate_clk_of(g) + 10, case_name,
+          $sformatf("done %0d CLK after the change, later than a %0d CLK wait allows", d,
+                    wait_clk));
   endtask
 
   // the reset released: every output known, every register read against the model and as 0
@@ -473,8 +540,8 @@ module jujora_digital_tb;
     reset_x += unknown_outputs();
     clocks(3);
     reset_x += unknown_outputs();
-    check(prdata === 0 && pslverr === 0 && pready === 1 && irq === 0 && en === 0 && sel === 0,
-          "reset", "outputs not at their reset values");
+    check(prdata === 0 && pslverr === 0 && pready === 1 && irq === 0 && en === 0 && sel === 0
+          && mode === 0 && ref_pin === 0, "reset", "outputs not at their reset values");
     penable = 0; pwrite = 0; paddr = 0; pwdata = 0;
     @(negedge clk);
     case_name = "reset_reads";
@@ -485,7 +552,11 @@ module jujora_digital_tb;
     // every field that takes writes, and the reserved bits (START left 0: no conversion)
     wr(A_CTRL, 32'hFFFF_FFFD);
     rd_check(A_CTRL, v);
-    check(v === 32'h0000_0331, case_name, $sformatf("CTRL reads %h after all ones", v));
+    check(v === 32'h0000_3331, case_name, $sformatf("CTRL reads %h after all ones", v));
+    rd_check(A_STATUS, v);
+    check(v[7:4] === 4'b1111, case_name,
+          $sformatf("STATUS.REF, MODE, SEL %b after all ones, expected 1111", v[7:4]));
+    check(mode === 1'b1 && ref_pin === 1'b1, case_name, "mode or ref did not follow while idle");
     wr(A_INT_ENABLE, 32'hFFFF_FFFF);
     rd_check(A_INT_ENABLE, v);
     check(v === 32'h1, case_name, $sformatf("INT_ENABLE reads %h after all ones", v));
@@ -494,7 +565,11 @@ module jujora_digital_tb;
     rd_check(A_CTRL, v);
     check(v === 32'h0000_0120, case_name, $sformatf("CTRL reads %h", v));
     clocks(2);
-    check(sel === 2'b10 && en === 1'b0, case_name, "sel did not follow CHAN while idle");
+    check(sel === 2'b10 && en === 1'b0 && mode === 1'b0 && ref_pin === 1'b0, case_name,
+          "sel, mode or ref did not follow CTRL while idle");
+    rd_check(A_STATUS, v);
+    check(v[7:4] === 4'b0010, case_name,
+          $sformatf("STATUS.REF, MODE, SEL %b, expected 0010", v[7:4]));
     // read-only registers keep their value and answer with PSLVERR
     wr(A_STATUS, 32'hFFFF_FFFF);
     wr(A_N_PER, 32'hFFFF_FFFF);
@@ -596,6 +671,82 @@ module jujora_digital_tb;
     // the next conversion on IN2 (100 kOhm) waits 50 us from the change
     convert("sel_change_next", 2'b10, 2'b00, OK);
 
+    // --- MODE and REF: each a channel change --------------------------------------------------
+    // MODE written alone while idle (IN1, long settled): the pin and STATUS.MODE follow at once;
+    // a START 20 CLK later reads the capacitive sensor after a 50 us wait from the change
+    case_name = "mode_idle";
+    wr(A_CTRL, ctrl(1, 2'b01, 2'b00, 0));
+    clocks(600);
+    wr(A_CTRL, ctrl_mr(1, 2'b01, 2'b00, 0, 1, 0));
+    clocks(3);
+    check(mode === 1'b1 && ref_pin === 1'b0 && sel === 2'b01, case_name,
+          "mode did not follow CTRL.MODE while idle");
+    rd_check(A_STATUS, v);
+    check(v[7:4] === 4'b0101, case_name,
+          $sformatf("STATUS.REF, MODE, SEL %b, expected 0101", v[7:4]));
+    clocks(20);
+    convert_mr("mode_idle", 2'b01, 2'b00, OK, 1, 0);
+    expect_wait(CAP_PERIOD_NS, 2'b00);
+    // MODE back to 0 with START in the same write, gate code 01: a 0.5 ms wait, then IN1 again
+    convert_mr("mode_back_gate01", 2'b01, 2'b01, OK, 0, 0);
+    expect_wait(5000.0, 2'b01);
+    // REF on IN0 (1 kOhm, long settled) with START: RREF's 5 us read in place of IN0's 0.5 us,
+    // after a wait from the change
+    wr(A_CTRL, ctrl(1, 2'b00, 2'b00, 0));
+    clocks(600);
+    convert_mr("ref_idle", 2'b00, 2'b00, OK, 0, 1);
+    expect_wait(REF_PERIOD_NS, 2'b00);
+    rd_check(A_STATUS, v);
+    check(v[7:4] === 4'b1000, case_name,
+          $sformatf("STATUS.REF, MODE, SEL %b, expected 1000", v[7:4]));
+    convert_mr("ref_back_gate01", 2'b00, 2'b01, OK, 0, 0);
+    expect_wait(500.0, 2'b01);
+
+    // MODE written while busy (IN1): held until done, the resistive reading unchanged; then taken,
+    // and the next conversion waits 50 us from the change and reads the capacitive sensor
+    case_name = "mode_while_busy";
+    wr(A_CTRL, ctrl(1, 2'b01, 2'b00, 1));
+    clocks(100);
+    wr(A_CTRL, ctrl_mr(1, 2'b01, 2'b00, 0, 1, 0));
+    clocks(20);
+    check(mode === 1'b0, case_name, "mode followed CTRL.MODE while busy");
+    rd_check(A_STATUS, v);
+    check(v[0] === 1'b1 && v[7:6] === 2'b00, case_name, "not busy, or STATUS.MODE moved");
+    rd_check(A_CTRL, v);
+    check(v[13:12] === 2'b01, case_name, $sformatf("CTRL.REF, MODE %b, expected 01", v[13:12]));
+    wait_end(SETTLE + 1000, 20);
+    expect_status(OK);
+    expect_truth(5000.0, 2'b00);
+    clocks(3);
+    check(mode === 1'b1, case_name, "mode did not take CTRL.MODE after done");
+    convert_mr("mode_while_busy_next", 2'b01, 2'b00, OK, 1, 0);
+    expect_wait(CAP_PERIOD_NS, 2'b00);
+
+    // REF written while busy (IN0, MODE back to 0 first): held until done; then taken, and the
+    // next conversion waits 0.5 ms (gate code 01) from the change and reads RREF
+    convert("mode_back_in0", 2'b00, 2'b00, OK);
+    case_name = "ref_while_busy";
+    wr(A_CTRL, ctrl(1, 2'b00, 2'b00, 1));
+    clocks(100);
+    wr(A_CTRL, ctrl_mr(1, 2'b00, 2'b00, 0, 0, 1));
+    clocks(20);
+    check(ref_pin === 1'b0, case_name, "ref followed CTRL.REF while busy");
+    rd_check(A_STATUS, v);
+    check(v[0] === 1'b1 && v[7:6] === 2'b00, case_name, "not busy, or STATUS.REF moved");
+    wait_end(SETTLE + 1000, 20);
+    expect_status(OK);
+    expect_truth(500.0, 2'b00);
+    clocks(3);
+    check(ref_pin === 1'b1, case_name, "ref did not take CTRL.REF after done");
+    convert_mr("ref_while_busy_next", 2'b00, 2'b01, OK, 0, 1);
+    expect_wait(REF_PERIOD_NS, 2'b01);
+
+    // MODE and REF both changed in one write (REF 1 -> 0, MODE 0 -> 1): one wait, then back
+    convert_mr("mode_ref_together", 2'b00, 2'b00, OK, 1, 0);
+    expect_wait(CAP_PERIOD_NS, 2'b00);
+    convert("mode_ref_back", 2'b01, 2'b00, OK);
+    expect_wait(5000.0, 2'b00);
+
     // --- START written again and again while busy ------------------------------------------
     case_name = "start_held";
     conv0 = m_conversions;
@@ -674,8 +825,8 @@ module jujora_digital_tb;
     #20 presetn = 0;
     #1;
     reset_x += unknown_outputs();
-    check(prdata === 0 && pslverr === 0 && irq === 0 && en === 0 && sel === 0, case_name,
-          "outputs not at their reset values");
+    check(prdata === 0 && pslverr === 0 && irq === 0 && en === 0 && sel === 0 && mode === 0
+          && ref_pin === 0, case_name, "outputs not at their reset values");
     clocks(3);
     reset_x += unknown_outputs();
     release_reset();
@@ -693,7 +844,7 @@ module jujora_digital_tb;
 
   // output bits of jujora_digital that are X or Z now
   function automatic int unknown_outputs();
-    logic [37:0] all = {prdata, pready, pslverr, irq, en, sel};
+    logic [39:0] all = {prdata, pready, pslverr, irq, en, sel, mode, ref_pin};
     int n = 0;
     for (int i = 0; i < $bits(all); i++) if (all[i] !== 1'b0 && all[i] !== 1'b1) n++;
     return n;
