@@ -4,9 +4,10 @@ cosim: the counter in ngspice through d_cosim, reading a known 200 kHz OSC throu
 * come about 12 ns before a CLK edge (CLK rises at 51 ns + k x 100 ns), so that none meets one.
 * OSC goes through lshift_dn to OSC_D, the counter's input (benches/counter.inc, with the clock of
 * benches/clock_analog.inc: CLK 10 MHz through 1 kOhm with 2 ns edges;
-* the counter in Icarus, the bridges). The bench drives en, start, sel_req and gate at VDDD
-* level from logic outputs (1 kOhm, 2 ns): sel_req = 01, gate = 00 (25 us after a 50 us wait),
-* en high at 0.5 us, start high at 1 us and held (one conversion).
+* the counter in Icarus, the bridges). The bench drives en, start, sel_req, mode_req, ref_req and
+* gate at VDDD level from logic outputs (1 kOhm, 2 ns): sel_req = 01, mode_req = ref_req = 0 (the
+* resistive mode on the selected input), gate = 00 (25 us after a 50 us wait), en high at 0.5 us,
+* start high at 1 us and held (one conversion).
 * Once done is high the deck reads n_per and n_clk from the counter's output bits (the sum of
 * bits times 2^k) and prints n_per, n_clk, period_err_pct = (n_clk x 100 ns / n_per) against
 * 5 us in %, and status (0 ok, 1 no_osc, 2 over_range, 3 overflow).
@@ -33,15 +34,22 @@ VR1S sel_req1_s 0 0
 RR1 sel_req1_s sel_req1 1k
 VR0S sel_req0_s 0 {vddd}
 RR0 sel_req0_s sel_req0 1k
+VMRS mode_req_s 0 0
+RMR mode_req_s mode_req 1k
+VRRS ref_req_s 0 0
+RRR ref_req_s ref_req 1k
 VG1S gate1_s 0 0
 RG1 gate1_s gate1 1k
 VG0S gate0_s 0 0
 RG0 gate0_s gate0 1k
 .include $ROOT/benches/clock_analog.inc
 .include $ROOT/benches/counter.inc
-* the counter's held select drives the channel's select inputs: here a pin each (2 fF)
+* the counter's held select, mode and reference request drive the channel's inputs: here a pin
+* each (2 fF)
 CSEL1 sel1 0 2f
 CSEL0 sel0 0 2f
+CMODE mode 0 2f
+CREF ref 0 2f
 VHALF half 0 {vddd/2}
 .save v(half) v(osc_d)
 .control
