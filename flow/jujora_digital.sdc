@@ -24,9 +24,10 @@ set_output_delay -max [expr {0.3 * $clk_period}] -clock pclk \
   [get_ports {prdata[*] pready pslverr irq}]
 set_output_delay -min 0.0 -clock pclk [get_ports {prdata[*] pready pslverr irq}]
 
-# EN and SEL go to the channel's level shifters, which only need them settled well within a CLK
-set_output_delay -max [expr {0.3 * $clk_period}] -clock pclk [get_ports {en sel[*]}]
-set_output_delay -min 0.0 -clock pclk [get_ports {en sel[*]}]
+# EN, SEL, MODE and REF go to the channel's level shifters, which only need them settled well
+# within a CLK
+set_output_delay -max [expr {0.3 * $clk_period}] -clock pclk [get_ports {en sel[*] mode ref}]
+set_output_delay -min 0.0 -clock pclk [get_ports {en sel[*] mode ref}]
 
 # OSC_D is asynchronous to PCLK and enters a two-flop synchroniser: its path to the first flop is
 # bounded (a tenth of the period) but has no hold check
