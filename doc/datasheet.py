@@ -93,6 +93,8 @@ DIGITAL_PORTS = {
     "osc": "OSC_D from the channel, asynchronous to pclk",
     "en": "the channel's EN, from CTRL.EN",
     "sel": "the channel's SEL1, SEL0: the counter's held select",
+    "mode": "the channel's MODE (1 capacitive): the counter's held mode, from CTRL.MODE",
+    "ref": "the channel's REF (1 reads RREF): the counter's held reference request, from CTRL.REF",
 }
 COUNTER_PORTS = {
     "clk": "reference clock, 10 MHz; everything happens on its rising edge",
@@ -103,8 +105,13 @@ COUNTER_PORTS = {
             "10 = 25 ms, 11 = 250 ms, each after 0.5 ms",
     "en": "channel enable; low while busy ends the conversion with status no_osc",
     "sel_req": "requested channel, taken into `sel` while not busy",
+    "mode_req": "requested mode (1 capacitive), taken into `mode` with `sel_req` while not busy",
+    "ref_req": "requested reference reading (1 RREF), taken into `ref` with `sel_req` while not "
+               "busy",
     "osc": "OSC_D from the channel, asynchronous to clk",
     "sel": "the held channel select: SEL1, SEL0 of the channel",
+    "mode": "the held mode: MODE of the channel",
+    "ref": "the held reference request: REF of the channel",
     "n_per": "whole OSC periods counted",
     "n_clk": "CLK periods from the first to the last counted rising OSC edge",
     "done": "high from the end of a conversion until the next start",
@@ -464,7 +471,8 @@ def module_ports(root, module, described):
         raise DatasheetError(f"{path}: no module {module}")
     ports = []
     for line in match.group(1).splitlines():
-        decl = re.match(r"\s*(input|output)\s+logic\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(\w+)",
+        # a name that is a keyword of SystemVerilog (ref) is written as an escaped identifier
+        decl = re.match(r"\s*(input|output)\s+logic\s*(?:\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*\\?(\w+)",
                         line)
         if decl:
             width = abs(int(decl.group(2)) - int(decl.group(3))) + 1 if decl.group(2) else 1

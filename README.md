@@ -124,17 +124,21 @@ row, reads -6.0 .. +15.7 % there, with the cap_cmim spread inside).
 
 The channel's logic (`rtl/jujora_digital.sv`, 1.2 V domain, CLK = PCLK = 10 MHz) is an APB3 slave
 (`rtl/jujora_regs.sv`) above the reciprocal counter (`rtl/jujora_counter.sv`). A microcontroller
-enables the channel and picks its input and gate code, starts a conversion, and reads the status
-and the two counts, R = n_clk x 100 ns / (n_per x 0.5 ns/Ohm) before the trim; the done interrupt
-`irq` tells it that a result is there. The logic drives the channel's EN (from CTRL.EN) and SEL
-(the counter's held select, which follows CTRL.CHAN only between conversions). No wait states
+enables the channel and picks its input, its mode (resistive or capacitive), the reference reading
+and the gate code, starts a conversion, and reads the status and the two counts,
+R = n_clk x 100 ns / (n_per x 0.5 ns/Ohm) before the trim; the done interrupt `irq` tells it that
+a result is there. The logic drives the channel's EN (from CTRL.EN), and its SEL, MODE and REF:
+the counter's held select, mode and reference request, which follow CTRL.CHAN, CTRL.MODE and
+CTRL.REF only between conversions (a change of any of them is a channel change: a new settling
+wait, and the first period dropped). No wait states
 (PREADY high); an undefined or unaligned address reads 0 with PSLVERR, and a write to a read-only
 register is ignored with PSLVERR. Its self-checking bench (`tb/jujora_digital_tb.sv`) checks every
 register read over APB against a reference model of the counter written in the bench, and runs a
 reset test (`make logic-bench`, with the counter's own bench: failures 0, reset_x 0, about 25 s;
 RTL in Icarus, the logic row of the clean-clone .ci/run of 3473722).
 The top bench runs it in ngspice through d_cosim, driven over APB by a bench-side microcontroller
-(`tb/jujora_top_host.sv`). `flow/run.sh` (`make flow`) takes it through the stock OpenROAD flow
+(`tb/jujora_top_host.sv`) that runs one conversion, whose input, MODE, REF and gate code a deck
+picks on strap nodes (`benches/digital.inc`). `flow/run.sh` (`make flow`) takes it through the stock OpenROAD flow
 for ihp-sg13g2 at 10 MHz, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a
 5 % derate, and through the flow's KLayout DRC with the kit's density rules: a 199.6 x 199.6 um
 block, 874 cells after synthesis, no violation, worst setup slack +9.71 ns (the 10 ns bound of the
@@ -143,8 +147,8 @@ asynchronous OSC_D into its synchroniser) and hold slack +0.10 ns, in about 2.7 
 
 | address | register | access | fields (reset value 0 throughout) |
 |---|---|---|---|
-| 0x00 | CTRL | read/write | [0] EN; [1] START (write 1 to begin a conversion, reads 0, ignored while busy); [5:4] CHAN; [9:8] GATE: 00 = 25 us after a 50 us wait (benches), 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms |
-| 0x04 | STATUS | read-only | [0] BUSY; [1] DONE; [3:2] CODE: 00 ok, 01 no_osc, 10 over_range, 11 overflow; [5:4] SEL, the held channel |
+| 0x00 | CTRL | read/write | [0] EN; [1] START (write 1 to begin a conversion, reads 0, ignored while busy); [5:4] CHAN; [9:8] GATE: 00 = 25 us after a 50 us wait (benches), 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms; [12] MODE: 0 resistive, 1 capacitive; [13] REF: 1 = read the on-chip reference resistor RREF in place of the selected input |
+| 0x04 | STATUS | read-only | [0] BUSY; [1] DONE; [3:2] CODE: 00 ok, 01 no_osc, 10 over_range, 11 overflow; [5:4] SEL, the held channel; [6] MODE and [7] REF, held with it |
 | 0x08 | N_PER | read-only | [19:0] whole OSC periods counted |
 | 0x0C | N_CLK | read-only | [23:0] CLK periods over them (both held from DONE to the next START) |
 | 0x10 | INT_STATUS | read/write 1 to clear | [0] DONE_IF, set at the end of each conversion (an end wins over a clear on the same CLK) |

@@ -295,6 +295,40 @@ Metal3 40.5 %, Metal4 42.6 %, Metal5 44.8 %, TopMetal1/2 35.6 % (each under its 
 and 70 %), no violation (flow/run.sh, six runs of 150 to 170 s on 2 cores; the densities measured
 on each run's final GDS with KLayout, a scratch script).
 
+**The mode and reference controls.** CTRL.MODE (bit 12: 0 resistive, 1 capacitive) and CTRL.REF
+(bit 13: the on-chip RREF read in place of the selected input) reach the channel's MODE and REF
+through the counter, which holds them beside SEL and takes all three together, only while not
+busy: a change of MODE switches the core's mode and a change of REF the mux onto RREF, each of
+which moves the channel as a change of input does, so either one restarts the settling wait
+(0.5 ms; 50 us with gate code 00) and the first period after it is dropped. STATUS[6] and [7] show
+the held MODE and REF as STATUS[5:4] shows the held SEL. `ref` is a keyword of SystemVerilog, so
+the port of jujora_digital (and of the counter and the registers) is written as the escaped
+identifier `\ref`; its name in the netlist, the SDC and the d_cosim port lists is `ref`. With the
+two controls: `make logic-bench` failures 0, reset_x 0 in about 27 s (RTL in Icarus); `make flow` 920
+cells after synthesis (874 before), a 203.8 x 203.8 um block, no violation, setup slack +9.72 ns,
+hold slack +0.11 ns, 145 s on 2 cores (the routed logic; runs of this change, not of a sign-off).
+
+**The first MODE and REF cases of jujora_digital's bench could not fail on a missed wait.** The
+cases that write MODE or REF while idle first changed the input in the same write, so the wait
+they timed came from the SEL change: a copy of the counter whose settling wait ignored MODE and
+REF still passed them (a scratch run). Fix: each such case first settles on its input, so that
+only MODE or REF changes; that copy then fails seven of the eight cases that time a wait (the
+eighth, the return to IN1, changes the input too). Copies that take MODE or REF while busy, show
+STATUS[7:6] swapped, or take REF from CTRL bit 14 each fail cases of their own (scratch runs); the
+counter's bench fails its copies whose wait ignores MODE and REF, or that take MODE while busy.
+
+**The top bench's host runs one conversion that the deck picks.** tb/jujora_top_host.sv reads
+CTRL's CHAN, MODE, REF and GATE from strap inputs, which benches/digital.inc pulls to IN1, MODE 0,
+REF 0, gate code 00 through 1 MOhm each (the conversion of benches/top.sp, unchanged: r_err_pct
++4.8 % at tt, extracted mirror and core, a run of this change); a deck drives a strap node
+(host_mode, host_ref, host_chan1/0, host_gate1/0) with a source of its own to pick another: one
+capacitive conversion (MODE 1), an open-sensor reference conversion (the same, no sensor on CS),
+or a resistive conversion of RREF (REF 1). Plusargs would have needed a .model line of each
+deck's own in place of the one in digital.inc. A scratch deck with the logic alone and a 5 us
+OSC_D (build/scratch, not kept) read n_per 5, n_clk 250, status ok with the defaults, with MODE 1
+and with REF 1 on IN0, and MODE, REF, SEL at 0 or VDDD as picked (2 ns edges); with gate code 01
+on IN3 the counts were 500 and 25000, done at 3.01 ms.
+
 ## Model
 
 The model (model/jujora_model.py) takes its parameters from block runs at each corner and is held
