@@ -38,9 +38,11 @@
 * once cnt_done is high.
 * Inside: a power-on reset rst_n, low until 100 ns. The bridge that feeds OSC_D has
 * in_low = in_high = VDDD/2, so that no edge passes through X (Icarus would count it twice); the
-* output bridges give 2 ns edges. In the d_cosim port lists the first node is the most significant
-* bit and the ports follow the module's order: inputs clk rst_n osc cfg_mode cfg_ref cfg_chan[1:0]
-* cfg_gate[1:0]; outputs en sel[1:0] mode ref n_per[19:0] n_clk[23:0] done busy status[1:0].
+* output bridges give 5 ns edges: with 2 ns, EN's first rise stopped the top bench at ff_hot with
+* 'timestep too small' at its start (3.401 us, also with reltol 1e-4 and other step limits). In
+* the d_cosim port lists the first node is the most significant bit and the ports follow the
+* module's order: inputs clk rst_n osc cfg_mode cfg_ref cfg_chan[1:0] cfg_gate[1:0]; outputs
+* en sel[1:0] mode ref n_per[19:0] n_clk[23:0] done busy status[1:0].
 
 * --- power-on reset
 VDIGRST dig_rst_n 0 PWL(0 0 100n 0 102n {vddd})
@@ -71,7 +73,7 @@ ADIGNP [c_np19 c_np18 c_np17 c_np16 c_np15 c_np14 c_np13 c_np12 c_np11 c_np10 c_
 + [cnt_np19 cnt_np18 cnt_np17 cnt_np16 cnt_np15 cnt_np14 cnt_np13 cnt_np12 cnt_np11 cnt_np10 cnt_np9 cnt_np8 cnt_np7 cnt_np6 cnt_np5 cnt_np4 cnt_np3 cnt_np2 cnt_np1 cnt_np0] dig_dac
 ADIGNC [c_nc23 c_nc22 c_nc21 c_nc20 c_nc19 c_nc18 c_nc17 c_nc16 c_nc15 c_nc14 c_nc13 c_nc12 c_nc11 c_nc10 c_nc9 c_nc8 c_nc7 c_nc6 c_nc5 c_nc4 c_nc3 c_nc2 c_nc1 c_nc0]
 + [cnt_nc23 cnt_nc22 cnt_nc21 cnt_nc20 cnt_nc19 cnt_nc18 cnt_nc17 cnt_nc16 cnt_nc15 cnt_nc14 cnt_nc13 cnt_nc12 cnt_nc11 cnt_nc10 cnt_nc9 cnt_nc8 cnt_nc7 cnt_nc6 cnt_nc5 cnt_nc4 cnt_nc3 cnt_nc2 cnt_nc1 cnt_nc0] dig_dac
-.model dig_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=2n t_fall=2n)
+.model dig_dac dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=5n t_fall=5n)
 RDIGEN dig_en_s en 1k
 RDIGS1 dig_sel1_s sel1 1k
 RDIGS0 dig_sel0_s sel0 1k

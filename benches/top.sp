@@ -7,7 +7,7 @@ top: the whole channel converts the 10 kOhm sensor, its logic acting through d_c
 * The supplies ramp up from 0 V in 2 us (every node starts at 0 V, uic: the operating point of the
 * whole channel with EN low did not converge at ss_cold). The microcontroller enables the done
 * interrupt at 2 us, writes CTRL at 3 us (EN high, IN1 = 10 kOhm requested: the registers drive
-* the channel's EN, and the counter's held SEL its select, at VDDD through 1 kOhm with 2 ns edges)
+* the channel's EN, and the counter's held SEL its select, at VDDD through 1 kOhm with 5 ns edges)
 * and starts a conversion at 4 us on the bench gate code 00. The counter waits 50 us after the
 * last SEL change or EN rise, drops one period and counts CLK over whole OSC periods through the
 * 25 us gate; it takes a digital 10 MHz clock (benches/clock_digital.inc). On the done interrupt

@@ -464,6 +464,14 @@ ff_hot; trtol = 1 (smaller steps through each trip) in the trim, tempco and core
 let the rest through, at about 1.8 times the time points (scratch runs of a 100 kOhm trim point,
 ff_hot: 7547 against 4127 time points).
 
+**The top bench stopped at ff_hot as EN first rose** ('timestep too small' at 3.401 us, the
+start of EN's edge from the logic's output bridge, once jujora_digital had its mode and reference
+outputs and the host its straps; clean-clone CI run of 60c772a). The same stop came with reltol
+1e-4 in place of 1e-3 and with the time step held to 25 ns, and with 20 fF on EN; with the output
+bridges' edges at 5 ns in place of 2 ns the three corners ran (top bench: +4.8 / +15.6 / -6.0 %
+at tt / ss_cold / ff_hot, the first two as before). Fix: 5 ns edges out of the logic's bridges
+(benches/digital.inc), still far shorter than any time that the channel's inputs resolve.
+
 **The channel_change bench lost its figure with the drawn mirror.** It read the drain current of
 the source output unit's mirror device by its device name, which the extracted netlist renumbers;
 the mirror's output pins carry the steering switches' charge spikes (15 ns, up to 40 times the
