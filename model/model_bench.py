@@ -51,9 +51,11 @@ R_POINTS = (1e3, 1e4, 1e5, 1e6)            # the sensors of the block runs
 IIN_POINTS = (2e-4, 2e-5, 2e-6, 2e-7)      # their currents at VREF = 0.2 V
 VREF_V, VH_V, VL_V = 0.2, 1.3, 0.8         # the references as the fixtures apply them
 
-# lines of an ngspice log that void its results
+# lines of an ngspice log that void its results (a pause that a deck's `stop when` asked for
+# does not: benches/cap_case.inc ends its run so)
 BAD_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
-                      r"interrupted due to error|[Tt]imestep too small|failed!|doAnalyses:|"
+                      r"interrupted due to error|[Tt]imestep too small|failed!|"
+                      r"doAnalyses:(?! pause requested$)|"
                       r"no such vector|Unable to open|is not a valid .* line|"
                       r"^Undefined parameter|Too (few|many) parameters")
 # an operating point that ngspice found only by its transient fallback may leave a latch or a
@@ -77,10 +79,11 @@ def environment():
     return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
 
-def run_deck(name, params=None):
-    """Compose model/NAME.sp with the header and the cells, run it, return its log's text."""
+def run_deck(name, params=None, decks=HERE):
+    """Compose DECKS/NAME.sp (model/ unless named) with the header and the cells, run it in
+    SIGNOFF_DIR, return its log's text."""
     folder, header, netlist = environment()
-    with open(os.path.join(HERE, f"{name}.sp")) as handle:
+    with open(os.path.join(decks, f"{name}.sp")) as handle:
         lines = handle.read().splitlines()
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     text = [f"* {name} at {os.environ['SIGNOFF_CORNER']}: {lines[0]}",
