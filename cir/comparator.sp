@@ -4,6 +4,7 @@
 *
 * Ports: INP  the ramp (integrator output)
 *        INN  the threshold, VH (upper comparator) or VL (lower comparator), gates only
+*        SP SN  the second pair's inputs; unconnected in this version
 *        OUT  VDD-level output: high while INP is above INN; low with ENH low
 *        IB   bias: the bias block sinks about 5 uA out of this pin (nothing with the block off)
 *        ENH  enable at VDD level, high = on
@@ -61,7 +62,8 @@
 *   2 uV/ns it rests on the DC trip point and the transient to within a few uV, which this bench
 *   does not resolve; it is printed, not judged.
 
-.subckt comparator INP INN OUT IB ENH VDD VSS
+.subckt comparator INP INN SP SN OUT IB ENH VDD VSS
+* SP SN: unused in this stand-in (the second input pair is not built here)
 * (the devices of L = 0.5 um are at least 0.4 um wide: narrower, the kit's Magic generator leaves
 * Metal1 0.177 um from the gate contact, against M1.b's 0.18 um)
 * --- bias: IB into a diode PMOS; NB, an NMOS bias at IB/4 for the NMOS tails and sinks
