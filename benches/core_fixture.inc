@@ -19,7 +19,14 @@ RVCM vcm_s vcm 1k
 CVCM vcm 0 1n
 XMIR drain isrc isnk vdd 0 mirror
 XBIAS enh ibv ibi ibh ibl ibd vdd 0 bias
-XDUT isrc isnk vcm vh vl osc ibi ibh ibl ibd enh vdd 0 osc_core
+* MODEH at VDD level through 1 kOhm: R mode unless the deck alters modeh to 1; CS with a 10 pF
+* sensor and 5 pF at its pad (idle in R mode)
+.param modeh=0
+VMODEHS modeh_s 0 {modeh*vdd}
+RMODEH modeh_s modeh 1k
+CSNS cs 0 10p
+CSPAD cs 0 5p
+XDUT isrc isnk vcm vh vl cs osc ibi ibh ibl ibd enh modeh vdd 0 osc_core
 XLD osc osc_d vddd vdd 0 lshift_dn
 * the V2I's bias output, unused here: its consumer's diode (a 10u/2u PMOS) as load
 XMPV ibv ibv vdd vdd sg13_hv_pmos w=10u l=2u

@@ -3,7 +3,8 @@ integ_loop: loop gain of the integrator OTA in its Cint feedback, both comparato
 * (1.05 V through 1 kOhm with 1 nF); RAMP drives both comparators' INP (INN at VH and VL, each
 * through 10 kOhm) and its wire (20 fF); SUM carries what it carries in osc_core: the two
 * steering switches (one on, into the mirror's sink output, about 20 fF with its wire), their
-* half-size dummies, the start-up short across Cint (off) and 12 fF of wire. The bias block feeds
+* half-size dummies, the start-up short across Cint (off) and 12 fF of wire, and the capacitive
+* mode's switches in R mode. The bias block feeds
 * the OTA and both comparators.
 * Loop break: Middlebrook's double injection at the OTA's inverting input, between SUM (y, the
 * return side) and INN (x, the forward side): a series voltage source (Tv = -v(y)/v(x)) and a
@@ -32,15 +33,15 @@ RVH vh_s vh 10k
 VVLS vl_s 0 0.8
 RVL vl_s vl 10k
 * the integrator, its inverting input on INN behind the injection
-XINT vcm inn ramp ibi vdd 0 integ_ota
+XINT vcm inn ramp ibi enh vdd 0 integ_ota
 XCINT sum ramp cap_cmim w=81.65u l=81.65u
 RDC ramp sum 1G
 VINJ inn sum DC 0 AC {av}
 IINJ 0 sum DC 0 AC {ai}
 IHR 0 sum DC {ihr}
 * comparators
-XCMPH ramp vh ch ibh enh vdd 0 comparator
-XCMPL ramp vl cl ibl enh vdd 0 comparator
+XCMPH ramp vh vcm sumc ch ibh enh vdd 0 comparator
+XCMPL ramp vl vcm sumc cl ibl enh vdd 0 comparator
 CWCH ch 0 6f
 CWCL cl 0 6f
 * SUM's devices in osc_core: SW4 on into the sink's output (its cascode drain and wire, 20 fF),
@@ -55,6 +56,16 @@ XDM4 sum 0 sum 0 sg13_hv_nmos w=2u l=0.5u
 XSCN sum 0 ramp 0 sg13_hv_nmos w=4u l=0.5u
 XSCP sum vdd ramp vdd sg13_hv_pmos w=1u l=0.5u
 CWR ramp 0 20f
+* the capacitive mode's switches, as in osc_core, in R mode (MODEH low): the open force T-switch
+* (its middle held at DUMP, here VCM) and sense switch to the CS pad (10 pF sensor, 5 pF pad),
+* SUMC switched to SUM for the comparators' second pair, the crossbar straight between the
+* mirror's outputs (nsx, nkx: high impedance, 12 fF of wire each) and the steering switches
+XMS 0 sum ramp cs sumc vcm vcm nsx nkx ns nk vdd 0 mode_sw
+CCS cs 0 15p
+CNSX nsx 0 12f
+CNKX nkx 0 12f
+RNSX nsx vcm 1G
+RNKX nkx vcm 1G
 CWS sum 0 12f
 .save v(inn) v(sum) v(ramp) i(vinj)
 .control

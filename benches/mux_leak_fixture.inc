@@ -1,5 +1,5 @@
 * mux_leak_fixture.inc: mux4 (XDUT) as the leakage benches hold it, from VDD: channel 1 selected
-* (S1H low, S0H high, ENH high), FORCE and SENSE held at VREF (0.2 V) by the sources VF and VS
+* (S1H low, S0H high, ENH high, REFH low), FORCE and SENSE held at VREF (0.2 V) by the sources VF and VS
 * in place of the V2I, the selected pad IN1 with only its 20 pF, the other pads with their
 * sensors (1 k, 100 k, 1 M) and 20 pF each. Included by benches/leakage.sp and model/leakage.sp.
 VDD vdd 0 {vdd}
@@ -7,10 +7,12 @@ VDD vdd 0 {vdd}
 VEN enh 0 {vdd}
 VS1 s1h 0 0
 VS0 s0h 0 {vdd}
+* the reference RREF not selected (REFH low)
+VREFH refh 0 0
 * the V2I's stand-ins: FORCE and SENSE at 0.2 V
 VF force 0 0.2
 VS sense 0 0.2
-XDUT in0 in1 in2 in3 force sense s1h s0h enh vdd 0 mux4
+XDUT in0 in1 in2 in3 force sense s1h s0h enh refh vdd 0 mux4
 * selected pad: no sensor, the pad's 20 pF only
 C1 in1 0 20p
 * the other pads with their sensors

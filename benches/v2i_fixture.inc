@@ -15,6 +15,8 @@ VS0S s0_s 0 {vdd}
 RS0H s0_s s0h 1k
 VS1S s1_s 0 0
 RS1H s1_s s1h 1k
+* the reference RREF not selected: REFH low from VDD-level logic through 1 kOhm
+RREFH refh 0 1k
 * VREF through 10 kOhm, VCM through 1 kOhm with 1 nF
 VREFS vref_s 0 0.2
 RVREF vref_s vref 10k
@@ -30,7 +32,7 @@ RS2 in2 0 100k
 CS2 in2 0 20p
 RS3 in3 0 1meg
 CS3 in3 0 20p
-XMUX in0 in1 in2 in3 force sense s1h s0h enh vdd 0 mux4
+XMUX in0 in1 in2 in3 force sense s1h s0h enh refh vdd 0 mux4
 XV2I vref sense force drain ibv enh vdd 0 v2i
 XMIR drain isrc isnk vdd 0 mirror
 RSRC isrc vcm 1k

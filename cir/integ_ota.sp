@@ -4,6 +4,8 @@
 *        INN   inverting input, the summing node SUM (Cint from SUM to OUT closes the loop)
 *        OUT   the ramp, 0.6 .. 1.6 V, into Cint and the two comparators' gates
 *        IB    bias: the bias block sinks about 5 uA out of this pin
+*        ENH   high = on; low turns every branch off and leaves OUT high impedance (the
+*              capacitive mode, where the sensor node drives RAMP)
 *        VDD VSS
 *
 * Topology ("Oscillator-Based CMOS Readout Interfaces for Gas Sensing Applications", section
@@ -24,7 +26,7 @@
 * alpha R (core bench, tt, schematic).
 * Slew: 60 uA / (CL + loads) is about 35 V/us (>= 10 V/us).
 
-.subckt integ_ota INP INN OUT IB VDD VSS
+.subckt integ_ota INP INN OUT IB ENH VDD VSS
 * --- bias: IB into a diode PMOS, copies of it set the tail and the bias branches
 XMPB IB IB VDD VDD sg13_hv_pmos w=10u l=2u
 * tail: 12 x the diode (60 uA); W/L 60 keeps its Vsd need near 0.2 V at 2.7 V
@@ -55,6 +57,16 @@ XMP7 PA A VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 XMP8 PB A VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 XMP9 A NCP PA PA sg13_hv_pmos w=20u l=0.5u ng=2
 XMP10 OUT NCP PB PB sg13_hv_pmos w=20u l=0.5u ng=2
+* --- off (ENH low): IB to VDD turns the tail and the bias copies off against the bias block's
+* 5 uA (under 10 mV below VDD); NBN and NCN to VSS turn the sinks and the NMOS cascodes off, NCP
+* and A to VDD the PMOS mirror and its cascodes: OUT sees only the off drains of XMN6 and XMP10
+XMENP ENB ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMENN ENB ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMOFF IB ENH VDD VDD sg13_hv_pmos w=2u l=0.5u
+XMOBN NBN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOCN NCN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMOCP NCP ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMOA A ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
 * --- load capacitor for the phase margin: 30 x 30 um of cap_cmim, 1.35 pF
 XCL OUT VSS cap_cmim w=30u l=30u
 * drawn inside osc_core (layout/osc_core.tcl): its wiring comes from the extracted core

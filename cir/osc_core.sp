@@ -3,10 +3,13 @@
 * Ports: ISRC  the mirror sources I/10 into this pin
 *        ISNK  the mirror sinks I/10 out of this pin
 *        VCM VH VL  references (1.05, 1.3, 0.8 V), gates only
+*        CS    the capacitive sensor's pad (sensor to VSS); a clamped pad, open in R mode
 *        OSC   VDD-level output, high while the ramp falls (drives lshift_dn, about 10 fF)
 *        IBI IBH IBL IBD  bias pins (integrator, upper and lower comparator, dump follower): the
 *              bias block sinks about 5 uA out of each
 *        ENH   high = on; low holds the core in its start state (below)
+*        MODEH high = capacitive mode (integrator off, the sensor on SUM and RAMP: cir/mode_sw.sp);
+*              a change of it goes back through the start state
 *        VDD VSS
 *
 * The integrator (integ_ota with Cint from SUM to OUT) ramps OUT between VL and VH; the upper
@@ -24,37 +27,63 @@
 * has a defined state while ENH is low and until the bias is up: RUN low shorts Cint through a
 * transmission gate (XSCN, XSCP) and holds the latch reset. When the bias comes up, the
 * integrator, its output shorted to its inverting input, settles RAMP = SUM = VCM within a few
-* hundred ns; RUN rises once a small copy of the integrator's bias current (XMBD, about 1/25 of
-* IBI's 5 uA) has charged CBD (0.3 pF) past an inverter's threshold: about 1.5 (ff_hot),
-* 2.1 (tt) and 2.8 us (ss_cold) after ENH. Released, the ramp starts at VCM with no charge on
-* Cint and rises half a swing to VH: the first whole period is a normal one. ENH low empties CBD
-* at once (XMBR).
+* hundred ns; RUN rises once a small copy of the dump follower's bias current (XMBD, about 1/25
+* of IBD's 5 uA; IBD stays on in C mode, where the integrator is off) has charged CBD (0.3 pF)
+* past an inverter's threshold: about 2 us after ENH. Released, the ramp starts at VCM with no
+* charge on Cint and rises half a swing to VH: the first whole period is a normal one. ENH low
+* empties CBD at once (XMBR), and so does a change of MODEH (XMBC1/2, XMBC3/4: for the ten or so
+* ns that MODEH and its slow copy MD2 differ), so that either change of mode starts afresh
+* (design review R16, R43). In C mode Cint is not shorted (it stays behind the force switch);
+* only the latch is held reset, which puts the source on the sensor node, so it rises towards VH.
 * Schematic, core_start bench (sensor current flowing while ENH is low, start from the rest
 * state), tt / ss_cold / ff_hot: highest ramp 1.32 / 1.35 / 1.32 V, first period within 0.001 %
 * of the settled one at 10 kOhm, first OSC edge 126 / 151 / 108 us after ENH at 1 MOhm. The same
 * bench on the core without this state, tt: ramp to 4.06 V, first period +281 % at 10 kOhm and
 * 2.0 ms without an OSC edge at 1 MOhm.
 
-.subckt osc_core ISRC ISNK VCM VH VL OSC IBI IBH IBL IBD ENH VDD VSS
-* --- integrator
-XINT VCM SUM RAMP IBI VDD VSS integ_ota
+.subckt osc_core ISRC ISNK VCM VH VL CS OSC IBI IBH IBL IBD ENH MODEH VDD VSS
+* --- integrator, on in R mode only: ENI = ENH and not MODEH
+XINT VCM SUM RAMP IBI ENI VDD VSS integ_ota
 XCINT SUM RAMP cap_cmim w=81.65u l=81.65u
-* --- comparators, both with the ramp on INP
-XCMPH RAMP VH CH IBH ENH VDD VSS comparator
-XCMPL RAMP VL CL IBL ENH VDD VSS comparator
+* --- comparators, both with the ramp on INP and the summing node's pair on VCM against SUMC
+XCMPH RAMP VH VCM SUMC CH IBH ENH VDD VSS comparator
+XCMPL RAMP VL VCM SUMC CL IBL ENH VDD VSS comparator
 * SETB = not CH (the upper comparator is high above VH); RSTB = CL directly
 XMSN SETB CH VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMSP SETB CH VDD VDD sg13_hv_pmos w=2.5u l=0.5u
-* --- latch and steering
-XLS SETB CL RUN Q QB ISRC ISNK SUM DUMP VDD VSS latch_steer
-* --- start state: RUN = ENH and the integrator's bias up, after a short delay
+* --- latch and steering, its current pins behind the mode's crossbar (LSRC, LSNK)
+XLS SETB CL RUN Q QB LSRC LSNK SUM DUMP VDD VSS latch_steer
+* --- the capacitive mode's switches: force T-switch SUM to CS, sense switch CS to RAMP, SUMC,
+* the crossbar, the CS pad's clamps
+XMS MODEH SUM RAMP CS SUMC VCM DUMP ISRC ISNK LSRC LSNK VDD VSS mode_sw
+* --- start state: RUN = ENH and the bias up, after a short delay
 * ENB = not ENH
 XMENP ENB ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMENN ENB ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-* bias detector: 2/10 against the integrator's 10/2 diode on IBI, about 0.2 uA (0.15 uA at
+* ENI = NOR(ENB, MODEH)
+XMEIP1 EIP ENB VDD VDD sg13_hv_pmos w=2u l=0.5u
+XMEIP2 ENI MODEH EIP VDD sg13_hv_pmos w=2u l=0.5u
+XMEIN1 ENI ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMEIN2 ENI MODEH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* bias detector: 2/10 against the dump follower's 10/2 diode on IBD, about 0.2 uA (0.15 uA at
 * ss_cold, 0.26 uA at ff_hot) into CBD; XMBR empties CBD while ENH is low
-XMBD BD IBI VDD VDD sg13_hv_pmos w=2u l=10u
+XMBD BD IBD VDD VDD sg13_hv_pmos w=2u l=10u
 XMBR BD ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* a change of MODEH empties CBD too: MD1 = not MODEH and MD2 = MODEH through two long inverters
+* (several ns each with 96 fF of cap_cmim); BD is pulled down while MODEH is high and MD1 still high (a rise)
+* or MODEB is high and MD2 still high (a fall); CBD (0.3 pF) empties in about 2 ns through them
+XMMBP MODEB MODEH VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMMBN MODEB MODEH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMD1P MD1 MODEH VDD VDD sg13_hv_pmos w=0.5u l=4u
+XMD1N MD1 MODEH VSS VSS sg13_hv_nmos w=0.5u l=8u
+XCMD1 MD1 VSS cap_cmim w=8u l=8u
+XMD2P MD2 MD1 VDD VDD sg13_hv_pmos w=0.5u l=4u
+XMD2N MD2 MD1 VSS VSS sg13_hv_nmos w=0.5u l=8u
+XCMD2 MD2 VSS cap_cmim w=8u l=8u
+XMBC1 BD MODEH BC1 VSS sg13_hv_nmos w=2u l=0.5u
+XMBC2 BC1 MD1 VSS VSS sg13_hv_nmos w=2u l=0.5u
+XMBC3 BD MODEB BC3 VSS sg13_hv_nmos w=2u l=0.5u
+XMBC4 BC3 MD2 VSS VSS sg13_hv_nmos w=2u l=0.5u
 * CBD: 14 x 14 um of cap_cmim, 0.29 pF: VDD/2 is reached 2..3 us after the bias
 XCBD BD VSS cap_cmim w=14u l=14u
 * two inverters make clean edges of the slow rise at BD; the first is long so that its crossing
@@ -63,13 +92,20 @@ XMR1N RUNB BD VSS VSS sg13_hv_nmos w=0.5u l=2u
 XMR1P RUNB BD VDD VDD sg13_hv_pmos w=1u l=2u
 XMR2N RUN RUNB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMR2P RUN RUNB VDD VDD sg13_hv_pmos w=2.5u l=0.5u
-* Cint short while RUN is low. The NMOS, 4/0.5 like the steering switches (under 2 kOhm with the
-* channel near VCM), carries the sink's I/10 in the integrator's follower loop after the bias is
-* up, and keeps that loop's margin with SUM's capacitance; the PMOS, small because its junction
-* on SUM leaks into its n-well at VDD, only evens out Cint with both plates near VDD (no sensor
-* current, leakage lifting the nodes), where the NMOS is off. Both off with RUN high.
-XSCN SUM RUNB RAMP VSS sg13_hv_nmos w=4u l=0.5u
-XSCP SUM RUN RAMP VDD sg13_hv_pmos w=1u l=0.5u
+* Cint short while RUN is low, in R mode only: SHN = NOR(RUN, MODEH), SHP = not SHN. The NMOS,
+* 4/0.5 like the steering switches (under 2 kOhm with the channel near VCM), carries the sink's
+* I/10 in the integrator's follower loop after the bias is up, and keeps that loop's margin with
+* SUM's capacitance; the PMOS, small because its junction on SUM leaks into its n-well at VDD,
+* only evens out Cint with both plates near VDD (no sensor current, leakage lifting the nodes),
+* where the NMOS is off. Both off with RUN high, and in C mode.
+XMSHP1 SHQ RUN VDD VDD sg13_hv_pmos w=2u l=0.5u
+XMSHP2 SHN MODEH SHQ VDD sg13_hv_pmos w=2u l=0.5u
+XMSHN1 SHN RUN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMSHN2 SHN MODEH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XMSIP SHP SHN VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMSIN SHP SHN VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+XSCN SUM SHN RAMP VSS sg13_hv_nmos w=4u l=0.5u
+XSCP SUM SHP RAMP VDD sg13_hv_pmos w=1u l=0.5u
 * --- dump follower, its inverting input on DUMP
 XDB VCM DUMP DUMP IBD VDD VSS dump_buf
 * --- output buffer: two inverters from Q, the second 4 x the first, so that OSC follows Q
