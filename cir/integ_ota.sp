@@ -59,7 +59,10 @@ XMP9 A NCP PA PA sg13_hv_pmos w=20u l=0.5u ng=2
 XMP10 OUT NCP PB PB sg13_hv_pmos w=20u l=0.5u ng=2
 * --- off (ENH low): IB to VDD turns the tail and the bias copies off against the bias block's
 * 5 uA (under 10 mV below VDD); NBN and NCN to VSS turn the sinks and the NMOS cascodes off, NCP
-* and A to VDD the PMOS mirror and its cascodes: OUT sees only the off drains of XMN6 and XMP10
+* and A to VDD the PMOS mirror and its cascodes: OUT sees only the off drains of XMN6 and XMP10.
+* TAIL to VDD (XMOT): the pair's channels and FA, FB would float otherwise, and the gate
+* capacitance of XM2 (about 1.5 pF on SUM, part of the sensor node's Cp in C mode) would depend on
+* their leakage-set voltage (the C-mode period at 10 pF moved 0.3 % with the operating point)
 XMENP ENB ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMENN ENB ENH VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 XMOFF IB ENH VDD VDD sg13_hv_pmos w=2u l=0.5u
@@ -67,6 +70,7 @@ XMOBN NBN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMOCN NCN ENB VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMOCP NCP ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
 XMOA A ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
+XMOT TAIL ENH VDD VDD sg13_hv_pmos w=1u l=0.5u
 * --- load capacitor for the phase margin: 30 x 30 um of cap_cmim, 1.35 pF
 XCL OUT VSS cap_cmim w=30u l=30u
 * drawn inside osc_core (layout/osc_core.tcl): its wiring comes from the extracted core

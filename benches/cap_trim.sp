@@ -1,0 +1,44 @@
+cap_trim: capacitive mode, error at 10 pF and 100 pF after a two-point trim at 1 pF and 1 nF
+* The whole channel as transistors in the capacitive mode (cap_settled.inc: fixture.inc with MODE
+* high, so the mux selects RREF and the core charges the sensor node CS directly), the sensor
+* Cs from CS to VSS with 5 pF at the pad. For each Cs the channel starts from a settled state:
+* the operating point with CS, SUM and RAMP held at 0.9 V and the latch reset (.ic), the node
+* rising towards VH. The first rising edge of OSC_D ends a partial period; the next two end two
+* whole periods, whose mean is T(Cs) (two_periods.inc). The trim fits T = a Cs + b through 1 pF
+* and 1 nF; prints err_10p_pct and err_100p_pct, (T - b) / a / Cs - 1 in %, and err_max_pct,
+* the larger of their magnitudes.
+.param s1=0 s0=0
+.include $ROOT/benches/cap_settled.inc
+.save v(osc_d) v(half)
+.control
+let cv = vector(4)
+let pv = vector(4)
+let k = 0
+foreach c 1e-12 1e-11 1e-10 1e-9
+  echo "cap_trim: Cs = $c F"
+  alterparam csens = $c
+  reset
+  * 2.5 periods of 0.5 us/pF x (Cs + 8 pF) with room for a period 25 % long, and 2 us for the
+  * node's first rise from 0.9 V and the delays
+  let tstop = 1.25 * 2.5 * 0.5e-6 * ($c * 1e12 + 8) + 2e-6
+  let tmax = tstop / 300
+  tran $&tmax $&tstop 0 $&tmax
+.include $ROOT/benches/two_periods.inc
+  let cv[k] = $c
+  let pv[k] = per
+  print per
+  let k = k + 1
+end
+let a = (pv[3] - pv[0]) / (cv[3] - cv[0])
+let b = pv[0] - a * cv[0]
+let err_10p_pct = 100 * ((pv[1] - b) / a / cv[1] - 1)
+let err_100p_pct = 100 * ((pv[2] - b) / a / cv[2] - 1)
+let err_max_pct = abs(err_10p_pct)
+if abs(err_100p_pct) > err_max_pct
+  let err_max_pct = abs(err_100p_pct)
+end
+let alpha_us_per_pf = a * 1e-6
+let cp_pf = b / a * 1e12
+print alpha_us_per_pf cp_pf err_10p_pct err_100p_pct err_max_pct
+.endc
+.end
