@@ -3,8 +3,8 @@
 * started from a settled state: the operating point with the sensor node CS, SUM and RAMP held
 * at 1.25 V, 50 mV below VH, and the latch reset (.ic), so the V2I on RREF, the mirror and the
 * bias are settled and the node rises to VH within a small part of a period: the first rising
-* edge of OSC_D comes early, and the period after it is a settled one (at 10 pF and 1 nF, tt, it
-* was within 0.002 % of the next). The deck sets .param s1 s0 first and the sensor with
+* edge of OSC_D comes early, and the period after it is a settled one (at 10 pF, tt, schematic
+* core: within 0.0001 % of the next, and within 0.002 % of the period from a start at 0.9 V). The deck sets .param s1 s0 first and the sensor with
 * alterparam csens.
 .include $ROOT/benches/drive.inc
 .include $ROOT/benches/fixture.inc

@@ -2,9 +2,9 @@ cap_trim: capacitive mode, error at 10 pF and 100 pF after a two-point trim at 1
 * The whole channel as transistors in the capacitive mode (cap_settled.inc: fixture.inc with MODE
 * high, so the mux selects RREF and the core charges the sensor node CS directly), the sensor
 * Cs from CS to VSS with 5 pF at the pad. For each Cs the channel starts from a settled state:
-* the operating point with CS, SUM and RAMP held at 0.9 V and the latch reset (.ic), the node
-* rising towards VH. The first rising edge of OSC_D ends a partial period; the next two end two
-* whole periods, whose mean is T(Cs) (two_periods.inc). The trim fits T = a Cs + b through 1 pF
+* the operating point with CS, SUM and RAMP held 50 mV below VH and the latch reset (.ic), the
+* node rising to VH. The first rising edge of OSC_D ends that short partial period; the next ends
+* one whole period, T(Cs) (one_period.inc). The trim fits T = a Cs + b through 1 pF
 * and 1 nF; prints err_10p_pct and err_100p_pct, (T - b) / a / Cs - 1 in %, and err_max_pct,
 * the larger of their magnitudes.
 .param s1=0 s0=0
@@ -18,12 +18,12 @@ foreach c 1e-12 1e-11 1e-10 1e-9
   echo "cap_trim: Cs = $c F"
   alterparam csens = $c
   reset
-  * 2.5 periods of 0.5 us/pF x (Cs + 8 pF) with room for a period 25 % long, and 2 us for the
-  * node's first rise from 0.9 V and the delays
-  let tstop = 1.25 * 2.5 * 0.5e-6 * ($c * 1e12 + 8) + 2e-6
-  let tmax = tstop / 300
+  * 1.2 periods of 0.5 us/pF x (Cs + 9 pF) with room for a period 25 % long, and 1 us for the
+  * delays
+  let tstop = 1.25 * 1.2 * 0.5e-6 * ($c * 1e12 + 9) + 1e-6
+  let tmax = tstop / 200
   tran $&tmax $&tstop 0 $&tmax
-.include $ROOT/benches/two_periods.inc
+.include $ROOT/benches/one_period.inc
   let cv[k] = $c
   let pv[k] = per
   print per

@@ -1,0 +1,29 @@
+cap_tempco: capacitive mode, untrimmed period at 100 pF from -40 to 85 C
+* The whole channel as transistors in the capacitive mode (cap_settled.inc: MODE high, RREF
+* selected, the sensor node CS charged directly), Cs = 100 pF from CS to VSS with 5 pF at the pad,
+* at the corner's process and supply. For each condition the channel starts from a settled
+* state (the operating point with CS, SUM and RAMP 50 mV below VH and the latch reset) and the
+* whole period after the first rising edge of OSC_D is taken (one_period.inc). measure.py spread
+* prints dt_pct: the largest period less the smallest, in % of the period at 27 C.
+.param s1=0 s0=0
+.include $ROOT/benches/cap_settled.inc
+.save v(osc_d) v(half)
+.control
+shell rm -f periods.txt
+alterparam csens = 100e-12
+foreach t -40 27 85
+  echo "cap_tempco: temp = $t C"
+  reset
+  option temp = $t
+  * 1.2 periods of 0.5 us/pF x (100 + 9) pF, with room for a period 25 % long, and 1 us
+  let tstop = 1.25 * 1.2 * 0.5e-6 * (100 + 9) + 1e-6
+  let tmax = tstop / 200
+  tran $&tmax $&tstop 0 $&tmax
+.include $ROOT/benches/one_period.inc
+  echo "t$t $&per" >> periods.txt
+  if $t = 27
+    echo "ref $&per" >> periods.txt
+  end
+end
+.endc
+.end
