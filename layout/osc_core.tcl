@@ -96,10 +96,9 @@ proc build {} {
     # SETB, strongly driven, runs on to the latch), the output buffer, Cint's short and the
     # start-state devices; the follower and CBD on top
     block_cell osc_core $cir/osc_core.sp osc_core {
-        {XINT XCINT}
+        {XINT XCINT XDB}
         {XCMPH XCMPL XLS}
-        {{at 59} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P}
-        {XDB XCBD}
+        {{at 59} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P XCBD}
     } 1
 }
 
