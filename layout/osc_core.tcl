@@ -91,10 +91,10 @@ proc build {} {
         {XM1 XM2 XMPB XMPT}
         {XMP6 XCC}
     }
-    # the core: integrator and Cint; the comparators side by side and the latch; over them the
-    # SETB inverter (right over the upper comparator's OUT, which is held to a bias-set current;
-    # SETB, strongly driven, runs on to the latch), the output buffer, Cint's short and the
-    # start-state devices; the follower and CBD on top
+    # the core: integrator, Cint and the dump follower; the comparators side by side and the
+    # latch; over them the SETB inverter (right over the upper comparator's OUT, which is held
+    # to a bias-set current; SETB, strongly driven, runs on to the latch), the output buffer,
+    # Cint's short, the start-state devices and CBD
     block_cell osc_core $cir/osc_core.sp osc_core {
         {XINT XCINT XDB}
         {XCMPH XCMPL XLS}

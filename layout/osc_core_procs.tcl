@@ -469,7 +469,7 @@ proc gds_rect_cell {file cell layer dtype x1 y1 x2 y2} {
 
 # a block of the devices of subcircuit SUBCKT in FILE, drawn as cell NAME, row by row from the
 # bottom. A row lists instance names, {rest n} or {rest p} (the NMOS or PMOS not placed yet, in
-# the file's order), or {pair A B split PATTERN}: the PMOS A and B of equal size cut into fingers
+# the file's order), or {pair A B split PATTERN}: the MOS A and B of one type and size cut into fingers
 # of w/split and laid out as PATTERN (see pair); {at X} first starts it at x = X. A channel
 # follows each row.
 # Every device of the subcircuit must be in a row.
@@ -489,14 +489,23 @@ proc block_cell {name file subckt rows {labels 0}} {
             if {[lindex $e 0] ne "pair"} { lappend its {*}[items $devs [list $e]]; continue }
             lassign $e - na nb split pattern
             foreach v {a b} n [list $na $nb] {
-                set d [lindex $devs [lsearch -exact -index 0 $devs $n]]
+                set i [lsearch -exact -index 0 $devs $n]
+                if {$i < 0} { error "no device $n" }
+                set d [lindex $devs $i]
                 lappend used $n
-                set dev($v) [lindex $d 1]; set par($v) [lindex $d 3]
+                set dev($v) [lindex $d 1]; set mod($v) [lindex $d 2]; set par($v) [lindex $d 3]
             }
             lassign $dev(a) da ga src bulk
-            lassign $dev(b) db gb
+            lassign $dev(b) db gb sb bb
+            # one generator device: both halves of one type and size, on one source and bulk
+            if {$mod(a) ne $mod(b) || $src ne $sb || $bulk ne $bb ||
+                [um [dict get $par(a) w]] != [um [dict get $par(b) w]] ||
+                [um [dict get $par(a) l]] != [um [dict get $par(b) l]]} {
+                error "pair $na $nb: not one type and size on one source and bulk"
+            }
             set fw [s [expr {[um [dict get $par(a) w]] / $split}]]
-            lappend its [pair p $fw [um [dict get $par(a) l]] $pattern [list $da $ga] [list $db $gb] $src $bulk]
+            lappend its [pair [string index $mod(a) 8] $fw [um [dict get $par(a) l]] $pattern \
+                [list $da $ga] [list $db $gb] $src $bulk]
         }
         if {$its eq ""} continue
         row $x0 $y $its
@@ -505,5 +514,13 @@ proc block_cell {name file subckt rows {labels 0}} {
     set left {}
     foreach d $devs { if {[lsearch -exact $used [lindex $d 0]] < 0} { lappend left [lindex $d 0] } }
     if {$left ne ""} { error "$name: devices in no row: $left" }
-    return [finish $y [ckt_ports $file $subckt] $labels]
+    # a port that no device of the subcircuit touches has no terminal to draw: it gets no pin,
+    # and says so (any other port with no terminal stops the drawing in finish)
+    set nets {}
+    foreach d $devs { lappend nets {*}[lindex $d 1] }
+    set ports {}
+    foreach p [ckt_ports $file $subckt] {
+        if {$p in $nets} { lappend ports $p } else { puts "$name: port $p is on no device of $subckt: no pin" }
+    }
+    return [finish $y $ports $labels]
 }
