@@ -268,6 +268,19 @@ ss_cold / ff_hot (schematic of dump_buf with the wiring), under the 60 deg row a
 (tried, ss_cold: 0.73 pF with 2.6 kOhm 61.2 deg; 0.6 pF with 3.6 kOhm 60.9; 0.86 pF with 3.1 kOhm
 64.0; 1.0 pF with 3.6 kOhm 66.6): 77.8 / 66.1 / 79.6 deg, crossover 6.2 / 5.2 / 7.3 MHz.
 
+## Layout
+
+**The drawn core's floorplan left most of its box empty.** As first drawn the core stacked four
+rows (integrator and Cint; comparators and latch; the small devices; the dump follower and CBD),
+179.1 x 316.1 um, 56,610 um2 (`signoff run signoff/osc_core.toml`), of which the blocks and
+devices cover about 32,000 um2: the follower's row alone added 74 um of height for 46 um of
+width. Fix: the follower in the bottom row beside Cint (its 74 um under the integrator's 112 um),
+CBD with the small devices: 202.2 x 243.4 um, 49,215 um2, DRC 0, LVS match, core_period +4.72 %
+against +4.64 % (same run, extracted, tt). The 21 um to the right of the latch in the
+comparators' row, 82 um high, is kept for the mode switches: a stand-in cell of 21 switches and
+inverters in four rows, 19 x 48 um, drawn there in a scratch copy, came to 49,943 um2 with DRC 0
+and LVS match.
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
