@@ -229,6 +229,8 @@ proc row {x y items} {
     foreach it $items { set h [expr {max($h, [dict get $it b] + [dict get $it t])}] }
     foreach it $items {
         set k [dict get $it kind]
+        # {at X} in a row: the next item starts at x = X at least
+        if {$k eq "at"} { set x [expr {max($x, [dict get $it x])}]; set prev ""; continue }
         set cur [expr {$k eq "mos" ? [list [dict get $it type] [dict get $it bulk]] : "x"}]
         set gap [gap $prev $cur]
         set x [expr {$x + $gap + [dict get $it l_]}]
@@ -470,7 +472,7 @@ proc gds_rect_cell {file cell layer dtype x1 y1 x2 y2} {
 # a block of the devices of subcircuit SUBCKT in FILE, drawn as cell NAME, row by row from the
 # bottom. A row lists instance names, {rest n} or {rest p} (the NMOS or PMOS not placed yet, in
 # the file's order), or {pair A B split PATTERN}: the MOS A and B of one type and size cut into fingers
-# of w/split and laid out as PATTERN (see pair); {at X} first starts it at x = X. A channel
+# of w/split and laid out as PATTERN (see pair); {at X} starts the next item at x = X at least. A channel
 # follows each row.
 # Every device of the subcircuit must be in a row.
 proc block_cell {name file subckt rows {labels 0}} {
@@ -482,10 +484,9 @@ proc block_cell {name file subckt rows {labels 0}} {
     set y 0
     foreach r $rows {
         set its {}
-        set x0 0
-        if {[lindex $r 0 0] eq "at"} { set x0 [lindex $r 0 1]; set r [lrange $r 1 end] }
         set r [lmap e $r { expr {[lindex $e 0] eq "rest" ? [rest $devs [lindex $e 1]] : [list $e]} }]
         foreach e [concat {*}$r] {
+            if {[lindex $e 0] eq "at"} { lappend its [dict create kind at x [lindex $e 1] l_ 0 r 0 b 0 t 0]; continue }
             if {[lindex $e 0] ne "pair"} { lappend its {*}[items $devs [list $e]]; continue }
             lassign $e - na nb split pattern
             foreach v {a b} n [list $na $nb] {
@@ -508,7 +509,7 @@ proc block_cell {name file subckt rows {labels 0}} {
                 [list $da $ga] [list $db $gb] $src $bulk]
         }
         if {$its eq ""} continue
-        row $x0 $y $its
+        row 0 $y $its
         set y [channel]
     }
     set left {}
