@@ -6,14 +6,14 @@
 #     d A A B B d
 #     d B B A A d
 # each row one generator device in its own well, dummies (d) at both ends with every terminal on
-# the pair's source. A second pair on ports SP and SN (A: the one whose gate is SN, which acts
-# as INP does; B: SP), where the netlist has one, is drawn the same way. ROWS places the other
-# devices (block_cell's rows, from the bottom, with PAIR for the input pair's two rows alone,
-# PAIR1 and PAIR2 for its first and second row among other devices of those rows, and SPAIR,
-# SPAIR1, SPAIR2 the same for the second pair); with none given, the PMOS go below the pairs and
-# the NMOS above them in the file's order, so that any comparator is drawn from its netlist as it
-# stands. Both comparators are this one cell, placed side by side in one orientation: their
-# pairs match each other too.
+# the pair's source. A second pair on ports SP and SN (A: the one whose gate is SP, which acts
+# as INP does, OUT being high while INP - INN > SN - SP; B: SN), where the netlist has one, is
+# drawn the same way. ROWS places the other devices (block_cell's rows, from the bottom, with
+# PAIR for the input pair's two rows alone, PAIR1 and PAIR2 for its first and second row among
+# other devices of those rows, and SPAIR, SPAIR1, SPAIR2 the same for the second pair); with none
+# given, the PMOS go below the pairs and the NMOS above them in the file's order, so that any
+# comparator is drawn from its netlist as it stands. Both comparators are this one cell, placed
+# side by side in one orientation: their pairs match each other too.
 
 proc comparator_cell {name file {rows {}} {labels 0}} {
     set devs [readckt $file comparator]
@@ -35,8 +35,8 @@ proc comparator_cell {name file {rows {}} {labels 0}} {
     set sense [expr {[info exists pair(SP)] && [info exists pair(SN)]}]
     if {[info exists pair(SP)] != [info exists pair(SN)]} { error "comparator: SP and SN not a pair" }
     if {$sense} {
-        set tok(SPAIR1) [list pair $pair(SN) $pair(SP) 4 {d A A B B d}]
-        set tok(SPAIR2) [list pair $pair(SN) $pair(SP) 4 {d B B A A d}]
+        set tok(SPAIR1) [list pair $pair(SP) $pair(SN) 4 {d A A B B d}]
+        set tok(SPAIR2) [list pair $pair(SP) $pair(SN) 4 {d B B A A d}]
     }
     if {$rows eq ""} { set rows [concat {{{rest p}} PAIR} [expr {$sense ? "SPAIR" : ""}] {{{rest n}}}] }
     # names that the netlist no longer has are left out, and devices that no row names go in
