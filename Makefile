@@ -52,7 +52,7 @@ LAYOUT_CELLS := mirror osc_core
 
 # the drawn core reads its devices and nets from its subcircuits
 build/layout/osc_core.gds: layout/osc_core_procs.tcl layout/osc_core_comparator.tcl cir/osc_core.sp \
-  cir/integ_ota.sp cir/comparator.sp cir/latch_steer.sp cir/dump_buf.sp
+  cir/integ_ota.sp cir/comparator.sp cir/latch_steer.sp cir/dump_buf.sp cir/mode_sw.sp
 
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 

@@ -21,7 +21,8 @@ array set laycell [list \
     integ_ota   [list lay_integ $cir/integ_ota.sp] \
     comparator  [list lay_comparator $cir/comparator.sp] \
     latch_steer [list lay_latch $cir/latch_steer.sp] \
-    dump_buf    [list lay_dump $cir/dump_buf.sp]]
+    dump_buf    [list lay_dump $cir/dump_buf.sp] \
+    mode_sw     [list lay_mode $cir/mode_sw.sp]]
 
 # the nets whose capacitance sets delays, on the lowest tracks of each channel (in this order):
 # the comparators' inner nodes, the latch and phase nodes, the integrator's folding nodes; the
@@ -41,10 +42,10 @@ proc build {} {
     # integrator: sinks and cascodes, the input pair (40 fingers a side of 10/1, in two rows,
     # cross-coupled), the bias and the cascode mirror with the load capacitor CL
     block_cell lay_integ $cir/integ_ota.sp integ_ota {
-        {XMN3 XMN4 XMN5 XMN6 XMNB XMNCN XMNCP}
+        {XMN3 XMN4 XMN5 XMN6 XMNB XMNCN XMNCP XMOBN XMOCN XMENN}
         {{pair XM1 XM2 40 {d A A A A A A A A A A A A A A A A A A A A B B B B B B B B B B B B B B B B B B B B d}}}
         {{pair XM1 XM2 40 {d B B B B B B B B B B B B B B B B B B B B A A A A A A A A A A A A A A A A A A A A d}}}
-        {XMPB XMPT XMPBN XMPCN XMPCP}
+        {XMPB XMPT XMPBN XMPCN XMPCP XMOFF XMENP XMOCP XMOA}
         {XMP7 XMP8 XMP9 XMP10 XCL}
     }
     # comparator, one row a stage group, so that a stage's nets stay in one row and one channel
@@ -91,14 +92,25 @@ proc build {} {
         {XM1 XM2 XMPB XMPT}
         {XMP6 XCC}
     }
-    # the core: integrator, Cint and the dump follower; the comparators side by side and the
-    # latch; over them the SETB inverter (right over the upper comparator's OUT, which is held
-    # to a bias-set current; SETB, strongly driven, runs on to the latch), the output buffer,
-    # Cint's short, the start-state devices and CBD
+    # the mode switches, beside the latch: the crossbar and the clamp's NMOS; the force, sense
+    # and SUMC switches' NMOS; their PMOS and the clamp's
+    block_cell lay_mode $cir/mode_sw.sp mode_sw {
+        {XXS1 XXS2 XXC1 XXC2 XCN XMMN}
+        {XFAN XFBN XFMN XSN XCRN XCCN}
+        {XFAP XFBP XSP XCP XMMP}
+    }
+    # the core: integrator, Cint and the dump follower; the comparators side by side, the latch
+    # and the mode switches (their crossbar on the latch's current pins); over them, left of the
+    # upper comparator's OUT, the integrator's enable (ENI) and the gates of Cint's short; right
+    # over that OUT the SETB inverter (OUT is held to a bias-set current; SETB, strongly driven,
+    # runs on to the latch), the output buffer, Cint's short, the start-state devices and CBD,
+    # then the mode-change detector (its slow inverters' long NMOS on the left, where there is room)
     block_cell osc_core $cir/osc_core.sp osc_core {
         {XINT XCINT XDB}
-        {XCMPH XCMPL XLS}
-        {{at 59} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P XCBD}
+        {XCMPH XCMPL XLS XMS}
+        {XMEIN1 XMEIN2 XMEIP1 XMEIP2 XMSHN1 XMSHN2 XMSHP1 XMSHP2 XMSIN XMSIP XMMBN XMD1N XMD2N
+         {at 59} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P XCBD
+         XMBC1 XMBC2 XMBC3 XMBC4 XMMBP XMD1P XMD2P XCMD1 XCMD2}
     } 1
 }
 
