@@ -39,9 +39,20 @@ proc comparator_cell {name file {rows {}} {labels 0}} {
         set tok(SPAIR2) [list pair $pair(SP) $pair(SN) 4 {d B B A A d}]
     }
     if {$rows eq ""} { set rows [concat {{{rest p}} PAIR} [expr {$sense ? "SPAIR" : ""}] {{{rest n}}}] }
-    # names that the netlist no longer has are left out, and devices that no row names go in
-    # two more rows on top (NMOS, PMOS), so that a changed netlist is still drawn whole
+    # each pair drawn as a pair: ROWS must place both
+    foreach {p need} [list PAIR 1 SPAIR $sense] {
+        set named [expr {$p in $rows}]
+        foreach r $rows { if {"${p}1" in $r && "${p}2" in $r} { error "comparator: ${p}1 and ${p}2 in one row" } }
+        foreach r $rows { if {"${p}1" in $r} { foreach r2 $rows { if {"${p}2" in $r2} { set named 1 } } } }
+        if {$need && !$named} { error "comparator: ROWS place no $p (its two rows, or ${p}1 and ${p}2)" }
+    }
+    # names that the netlist no longer has, or that name a pair's device, are left out, and
+    # devices that no row names go in two more rows on top (NMOS, PMOS), so that a changed
+    # netlist is still drawn whole
     set names [lmap d $devs { lindex $d 0 }]
+    foreach port [array names pair] {
+        set names [lmap n $names { expr {$n eq $pair($port) ? [continue] : $n} }]
+    }
     set out {}
     foreach r $rows {
         if {$r in {PAIR SPAIR}} {
