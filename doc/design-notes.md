@@ -281,6 +281,19 @@ comparators' row, 82 um high, is kept for the mode switches: a stand-in cell of 
 inverters in four rows, 19 x 48 um, drawn there in a scratch copy, came to 49,943 um2 with DRC 0
 and LVS match.
 
+**The mode switches and the start-state changes, drawn.** With the capacitive mode's netlists
+(cir/mode_sw.sp, integ_ota's enable, osc_core's CS and MODEH, the detector on IBD, the mode-change
+clear of CBD) and the stand-in comparator (its SP and SN on no device: no pin), the mode switches
+are one cell beside the latch (crossbar and the clamp's NMOS; the force, sense and SUMC NMOS; the
+PMOS halves and the clamp's PMOS: 18.0 x 46.5 um), the integrator's seven enable devices at the
+ends of its NMOS and PMOS bias rows, and the 29 new small devices and two 8 x 8 um MIMs of the
+start state in the small devices' row, on either side of the SETB inverter (the mode detector's
+8 um NMOS on the left, where the row had room): 203.5 x 257.2 um, 52,339 um2, DRC 0, LVS match,
+core_period +4.61 % (`signoff run signoff/osc_core.toml`, extracted, tt; the core bench's run
+175 s with the machine shared). The wiring moved RAMP from 203 to 253 fF and SUM from 179 to
+207 fF (RAMP and SUM now reach the mode cell at the row's right end; CS 48 fF, LSRC and LSNK
+35..37 fF).
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
