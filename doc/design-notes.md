@@ -286,7 +286,7 @@ and LVS match.
 clear of CBD) and the stand-in comparator (its SP and SN on no device: no pin), the mode switches
 are one cell beside the latch (crossbar and the clamp's NMOS; the force, sense and SUMC NMOS; the
 PMOS halves and the clamp's PMOS: 18.0 x 46.5 um), the integrator's seven enable devices at the
-ends of its NMOS and PMOS bias rows, and the 29 new small devices and two 8 x 8 um MIMs of the
+ends of its NMOS and PMOS bias rows, and the 20 new small devices and two 8 x 8 um MIMs of the
 start state in the small devices' row, on either side of the SETB inverter (the mode detector's
 8 um NMOS on the left, where the row had room): 203.5 x 257.2 um, 52,339 um2, DRC 0, LVS match,
 core_period +4.61 % (`signoff run signoff/osc_core.toml`, extracted, tt; the core bench's run
