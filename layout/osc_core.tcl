@@ -92,12 +92,14 @@ proc build {} {
         {XM1 XM2 XMPB XMPT}
         {XMP6 XCC}
     }
-    # the mode switches, beside the latch: the crossbar and the clamp's NMOS; the force, sense
-    # and SUMC switches' NMOS; their PMOS and the clamp's
+    # the mode switches, beside the latch, from the bottom: the PMOS halves of the force, sense
+    # and SUMC switches and the clamp's PMOS; their NMOS; on top, next to the latch's current
+    # pins, the crossbar and the clamp's NMOS (ISRC, ISNK, LSRC and LSNK 7..9 fF less than with
+    # the crossbar at the bottom, core_period 0.02 % less, in a scratch copy)
     block_cell lay_mode $cir/mode_sw.sp mode_sw {
-        {XXS1 XXS2 XXC1 XXC2 XCN XMMN}
-        {XFAN XFBN XFMN XSN XCRN XCCN}
         {XFAP XFBP XSP XCP XMMP}
+        {XFAN XFBN XFMN XSN XCRN XCCN}
+        {XXS1 XXS2 XXC1 XXC2 XCN XMMN}
     }
     # the core: integrator, Cint and the dump follower; the comparators side by side, the latch
     # and the mode switches (their crossbar on the latch's current pins); over them, left of the
