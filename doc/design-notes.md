@@ -365,6 +365,45 @@ OSC_D (build/scratch, not kept) read n_per 5, n_clk 250, status ok with the defa
 and with REF 1 on IN0, and MODE, REF, SEL at 0 or VDDD as picked (2 ns edges); with gate code 01
 on IN3 the counts were 500 and 25000, done at 3.01 ms.
 
+## Capacitive readings through the counter
+
+**What the benches read.** benches/cap_reading.py runs two whole-channel runs a corner side by
+side: `function` converts a 10 pF sensor and an open CS through the counter in d_cosim
+(benches/cap_case.inc: the top bench's circuit and logic, CTRL.MODE set by the bench's
+microcontroller) and reads Cs = (T - T_open) / 0.5 us/pF; `bad` converts with CS shorted to VSS
+and to VDD and counts the readings that end with status ok; `mode` times the first period that
+the counter would count after R at 10 kOhm to C at 1 nF and after the way back, against the
+settled one (OSC_D's edges taken as the counter takes them, no logic). The open CS's own reading,
+T_open / alpha_C, is printed as open_pf: the pad's 5 pF, the core's node and the delays, a true
+reading. First runs (scratch, schematic core, the stand-in comparator, tt): cs_err_pct +0.19 %
+(10.019 pF), open_pf 7.31 pF; status no_osc with either short (n_good 0); rc_err_pct +0.0004 %,
+cr_err_pct -0.0095 %.
+
+**The mode-change bench waits 50 us, not 0.5 ms.** After C to R at 10 kOhm the counter's 0.5 ms
+wait is a hundred R-mode periods of the whole channel; the bench takes the wait of the bench gate
+code (50 us), which leaves the channel less time to settle, so a first period within 0.1 % there
+is within it after 0.5 ms too.
+
+**A shorted CS stopped the run at the logic's first writes.** With the time step let grow to
+200 ns (nothing moves in a shorted channel, and the watchdog needs 2 ms of it), ngspice rejected
+a long step across the register write at 3.4 us and stepped back behind the logic's time; d_cosim
+cannot go back ('time reversal in Icarus Shim VPI', then 'timestep too small'). The same stop,
+with 2 ns edges out of the logic's bridges, had stopped the top bench at ff_hot. At 20 ns the
+shorted run took 660 s. Fix: a breakpoint every 10 ns through the writes and the channel's start
+(0 to 7 us, a PULSE source in cap_case.inc), past which the step may grow to 500 ns: 79 s, 9239
+time points (scratch run, tt), status no_osc as before.
+
+**Runs end when the counts are read.** cap_case.inc stops the transient once the counter's done
+flag, 0.2 us late through an RC, passes 0.9 VDDD (`stop when`): a run is as long as its
+conversion (about 95 us with nothing on CS, 105 us with 10 pF at tt) and tstop only bounds a
+conversion that never ends. model_bench.py's log check takes ngspice's 'pause requested' of such
+a stop as no failure.
+
+**The open CS is the slow run.** Its 3.7 us period gives about 25 reversals in the conversion,
+each a few hundred ns of steps of tens of ps through the comparators and the latch: 6.4 minutes
+alone at tt (schematic core) against 3.9 for the 10 pF sensor. abstol = 1e-12 and chgtol = 1e-14
+(which halved the core bench) stopped it with 'timestep too small' at node vdd.
+
 ## Model
 
 The model (model/jujora_model.py) takes its parameters from block runs at each corner and is held
