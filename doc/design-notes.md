@@ -401,7 +401,7 @@ a stop as no failure.
 
 **The open CS is the slow run.** Its 3.7 us period gives about 25 reversals in the conversion,
 each a few hundred ns of steps of tens of ps through the comparators and the latch: 6.4 minutes
-alone at tt (schematic core) against 3.9 for the 10 pF sensor. abstol = 1e-12 and chgtol = 1e-14
+at tt with the machine shared (schematic core) against 3.9 for the 10 pF sensor. abstol = 1e-12 and chgtol = 1e-14
 (which halved the core bench) stopped it with 'timestep too small' at node vdd.
 
 ## Model
