@@ -503,3 +503,70 @@ also by `make test`), 23.4 minutes (7bb162e: rows 1223 s, faults 152 s). Before 
 tempco and channel_change had dropped trtol = 1 where the default runs through (trim keeps it at
 1 MOhm, where ss_cold stops without it), with the same figures at every corner and sample; the
 start-up benches at a 0.4 us step in place of 0.1 us were no faster (their time goes to the trips).
+
+## Capacitive mode
+
+The same core reads a grounded capacitive sensor Cs on the pad CS. With MODE high the mux selects
+the on-chip reference RREF (cir/mux4.sp: a fifth force and sense pair, rppd 1 x 36.2 um in series
+with rhigh 4 x 1.7 um, 10.000 kOhm at tt), so the mirror carries one current, Im = 2 uA; the
+integrator OTA is off with its output high impedance (integ_ota's ENH); cir/mode_sw.sp, one leaf
+block in osc_core, closes the force T-switch from SUM to CS and the sense switch from CS to RAMP,
+puts SUMC (the comparators' second pair) on VCM instead of SUM, and crosses ISRC and ISNK at
+latch_steer's current pins, so that the steered outputs charge and discharge Cs + Cp between VL
+and VH directly and the latch keeps its R-mode timing (design review R39, R42, R44). RUN's bias
+detector takes IBD, which stays on; Cint is shorted in the start state only in R mode; a change of
+MODEH empties CBD, so that either change of mode goes back through the start state (R16, R43).
+REF alone selects RREF in R mode (the reference reading). T = 2 (Cs + Cp) dV RREF / (delta VREF)
++ a constant, alpha_C = 0.5 us/pF.
+
+Figures (whole channel as transistors, the mirror extracted, the oscillator core from its
+schematic, cir/comparator.sp as the stand-in with its SP SN ports unconnected: the drawn core is
+still the R-mode one; `signoff sim` on a copy of signoff/jujora.toml whose osc_core cell has no
+layout; run times with the machine shared by other helpers' runs, two of these at a time):
+
+| row | figure | tt | ss_cold | ff_hot | run time a corner |
+|---|---|---|---|---|---|
+| cap_trim_error | cap_trim.err_max_pct | 0.1356 | 0.1052 | 0.1358 | 199 s alone (tt); 179 / 197 s |
+| (information) | err_10p_pct / err_100p_pct | +0.136 / +0.035 | +0.105 / +0.032 | +0.136 / +0.026 | |
+| (information) | alpha_us_per_pf, cp_pf | 0.5004, 8.59 | 0.5561, 8.69 | 0.4470, 8.55 | |
+| cap_periods | cap_trim.missing_periods | 0 | 0 | 0 | (the cap_trim runs) |
+| cap_supply_sensitivity | cap_supply.dt_pct | 0.0282 | 0.0027 | 0.0507 | 121 / 143 / 133 s |
+| cap_supply_sensitivity_10p | cap_supply_10p.dt_pct | 0.0042 | 0.0413 | 0.0413 | 142 / 143 / 153 s |
+| cap_temperature_drift | cap_tempco.dt_pct | 0.234 | 0.348 | 0.138 | 123 / 110 / 161 s |
+| cap_temperature_drift_10p | cap_tempco_10p.dt_pct | 0.416 | 0.540 | 0.251 | 141 / 117 / 145 s |
+
+The R mode with the mode's switches in place (schematic core): core bench at tt, period_err_pct
++3.603 % (+3.60 % before the mode, the figure of the design review's R21 run); integ_loop PM
+63.98 / 65.05 / 63.17 deg (tt / ss_cold / ff_hot); leakage 0.0560 nA at ff_hot (RREF's off force
+switch among the off switches).
+
+**The off OTA left the sensor node's capacitance to chance.** With ENH low the first cut of
+integ_ota's power-down let TAIL, FA and FB float; the input pair's gate capacitance on SUM (about
+1.5 pF, part of Cp in C mode) then hung on a node set by leakage, and the C-mode period at 10 pF
+depended on the operating point the run started from: 8.6276 us from the node at 0.9 V, 8.6523 us
+from 1.25 V (0.29 %; each run's own periods agreed within 0.002 %; scratch runs, tt). Fix: TAIL held
+at VDD while off (XMOT), so that the pair's channel is a defined plate: 9.3093 and 9.3091 us from
+the two starts (Cp up from 7.2 to 8.6 pF).
+
+**The force T-switch's first size was read from the wrong figure.** With 8/0.5 transmission gates
+SUM swung +-17 mV about CS at 2 uA (ss_cold, 2.7 V, scratch run of the core with a 10 pF sensor),
+which is what Cint's charge 2 Im Ron per reversal (4 Ron Cint of the period, moving with Ron over
+supply and temperature) would come to with 8.5 kOhm. Most of that swing is the reversal's own
+transient: with 32/0.45 devices the peaks were still +-9.7 mV and the median offset 0.43 mV, about
+0.2 kOhm. The switch is 16/0.45 (two fingers) per device: about 0.4 kOhm at ss_cold, a Q term of
+about 16 ns a period.
+
+**The first trim bench ran 6 minutes 22 s alone at tt.** It timed two whole periods at each of the
+four sensors from a start at 0.9 V: about 5500 time points a sensor, 700 to 900 of them at each
+reversal (the comparators, the latch and the steering switch within some 30 ns; the number of
+points hardly moves with the step limit), so the time goes with the number of reversals. Fix: the
+settled start 50 mV below VH, one whole period after the first edge (one_period.inc): 3 reversals
+a sensor instead of 5 to 7, 199 s alone at tt, with the first whole period within 0.0001 % of the
+second at 10 pF (tt). The supply and drift benches are split by Cs (100 pF with its row, 10 pF in a
+bench of its own), about 2 minutes each.
+
+**The crossbar fault could not fail a row at first.** With the crossbar left straight the sensor
+node runs down to VSS and OSC_D has no edge: the measures fail and signoff voids the run, which is
+no catch. Fix: one_period.inc gives per = 0 without two edges, and cap_trim prints
+missing_periods, the sensors with no whole period, judged by the row cap_periods (max 0); on a
+patched copy at tt it reads 4 and the row fails (tests/faults/mode_crossbar_straight.patch, 66 s).
