@@ -530,6 +530,7 @@ layout; run times with the machine shared by other helpers' runs, two of these a
 | (information) | err_10p_pct / err_100p_pct | +0.136 / +0.035 | +0.105 / +0.032 | +0.136 / +0.026 | |
 | (information) | alpha_us_per_pf, cp_pf | 0.5004, 8.59 | 0.5561, 8.69 | 0.4470, 8.55 | |
 | cap_periods | cap_trim.missing_periods | 0 | 0 | 0 | (the cap_trim runs) |
+| cap_trim_error_mismatch | cap_trim.err_max_pct, 5 fixed-seed samples | 0.1327 .. 0.1360 | | | 520 s for the tt run and the 5 samples, two at a time |
 | cap_supply_sensitivity | cap_supply.dt_pct | 0.0282 | 0.0027 | 0.0507 | 121 / 143 / 133 s |
 | cap_supply_sensitivity_10p | cap_supply_10p.dt_pct | 0.0042 | 0.0413 | 0.0413 | 142 / 143 / 153 s |
 | cap_temperature_drift | cap_tempco.dt_pct | 0.234 | 0.348 | 0.138 | 123 / 110 / 161 s |
