@@ -38,9 +38,9 @@ RDC ramp sum 1G
 VINJ inn sum DC 0 AC {av}
 IINJ 0 sum DC 0 AC {ai}
 IHR 0 sum DC {ihr}
-* comparators
-XCMPH ramp vh ch ibh enh vdd 0 comparator
-XCMPL ramp vl cl ibl enh vdd 0 comparator
+* comparators, SP on VCM and SN on SUM as in osc_core
+XCMPH ramp vh vcm sum ch ibh enh vdd 0 comparator
+XCMPL ramp vl vcm sum cl ibl enh vdd 0 comparator
 CWCH ch 0 6f
 CWCL cl 0 6f
 * SUM's devices in osc_core: SW4 on into the sink's output (its cascode drain and wire, 20 fF),

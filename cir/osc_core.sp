@@ -40,8 +40,8 @@
 XINT VCM SUM RAMP IBI VDD VSS integ_ota
 XCINT SUM RAMP cap_cmim w=81.65u l=81.65u
 * --- comparators, both with the ramp on INP
-XCMPH RAMP VH CH IBH ENH VDD VSS comparator
-XCMPL RAMP VL CL IBL ENH VDD VSS comparator
+XCMPH RAMP VH VCM SUM CH IBH ENH VDD VSS comparator
+XCMPL RAMP VL VCM SUM CL IBL ENH VDD VSS comparator
 * SETB = not CH (the upper comparator is high above VH); RSTB = CL directly
 XMSN SETB CH VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMSP SETB CH VDD VDD sg13_hv_pmos w=2.5u l=0.5u

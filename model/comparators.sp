@@ -2,7 +2,8 @@ comparators: the core's two comparators' static trip points and input-referred n
 * Both comparators as in osc_core, each on its own output of the bias block (the block's other
 * outputs feed their consumers' diodes, 10u/2u PMOS), with the thresholds through 10 kOhm (VH
 * 1.3 V, VL 0.8 V), their loads as in the comparator bench (SETB's inverter after the upper one,
-* the latch's RSTB input after the lower one, 6 fF of wire each), ENH high. The ramp comes from
+* the latch's RSTB input after the lower one, 6 fF of wire each), SP and SN on VCM (1.05 V through
+* 1 kOhm with 1 nF), ENH high. The ramp comes from
 * a source through 1 kOhm (the integrator's output), made noiseless here (noisy=0): the
 * integrator's own noise is not part of this figure.
 * Static trips: a DC sweep in 1 mV steps over +-80 mV, then in 10 uV steps from 2 mV before the
@@ -31,12 +32,15 @@ VVHS vh_s 0 1.3
 RVH vh_s vh 10k
 VVLS vl_s 0 0.8
 RVL vl_s vl 10k
+VVCMS vcm_s 0 1.05
+RVCM vcm_s vcm 1k
+CVCM vcm 0 1n
 VRH rh_s 0 DC {vinh} AC 1
 RRH rh_s inh 1k noisy=0
 VRL rl_s 0 DC {vinl} AC 1
 RRL rl_s inl 1k noisy=0
-XCH inh vh outh ibh enh vdd 0 comparator
-XCL inl vl outl ibl enh vdd 0 comparator
+XCH inh vh vcm vcm outh ibh enh vdd 0 comparator
+XCL inl vl vcm vcm outl ibl enh vdd 0 comparator
 XLHN setb outh 0 0 sg13_hv_nmos w=1u l=0.5u
 XLHP setb outh vdd vdd sg13_hv_pmos w=2.5u l=0.5u
 CWH outh 0 6f
