@@ -45,7 +45,7 @@ proc build {} {
         {XMN3 XMN4 XMN5 XMN6 XMNB XMNCN XMNCP XMOBN XMOCN XMENN}
         {{pair XM1 XM2 40 {d A A A A A A A A A A A A A A A A A A A A B B B B B B B B B B B B B B B B B B B B d}}}
         {{pair XM1 XM2 40 {d B B B B B B B B B B B B B B B B B B B B A A A A A A A A A A A A A A A A A A A A d}}}
-        {XMPB XMPT XMPBN XMPCN XMPCP XMOFF XMENP XMOCP XMOA}
+        {XMPB XMPT XMPBN XMPCN XMPCP XMOFF XMOT XMENP XMOCP XMOA}
         {XMP7 XMP8 XMP9 XMP10 XCL}
     }
     # comparator, one row a stage group, so that a stage's nets stay in one row and one channel
@@ -67,9 +67,9 @@ proc build {} {
     # that would couple twice apart
     set ::PITCH 0.5
     comparator_cell lay_comparator $cir/comparator.sp {
-        {XMPT XMPB XMOFF}
-        {PAIR1 XMN1 XMX1 XMX2 XMN2 XMHD XMH2 XMHP1 XMHP2}
-        {PAIR2 XM3 XMT2 XM4 XMP3 XMY3 XMY4 XMP4 XM5 XMT3 XM6 XMP5 XMP6 XMP8 XMP7 XMN8 XMN7}
+        {XMPT XMPTS XMPB XMOFF XMHD XMH2 XMHP1 XMHP2}
+        {PAIR1 SPAIR1 XMN1 XMX1 XMX2 XMN2 XM3 XMT2 XM4 XMP3 XMY3 XMY4 XMP4}
+        {PAIR2 SPAIR2 XM5 XMT3 XM6 XMP5 XMP6 XMP8 XMP7 XMN8 XMN7}
         {XMENP XMPN XMZP XMOP XMENN XMNB XMZN XMON XMHQ XMH1 XMYD XI1N XI1P XMZD XI2P XI2N XMOD}
     }
     set ::fast $fast
