@@ -2,9 +2,9 @@ comparator: trip delay against ramp slope, hysteresis, current and power-down of
 * Both comparators as in osc_core, each on its own output of the bias block (IBH, IBL; the block's
 * other outputs feed their consumers' diodes, 10u/2u PMOS): the upper one with INN at VH and a
 * rising ramp on INP, the lower one with INN at VL and a falling ramp, as the ramp meets each in the
-* core; SP on VCM and SN on SUM, both 1.05 V, as they rest in the core. The comparators' inner nodes
-* carry the wire estimate of benches/comparator_wire.inc. Each printed figure is described where
-* the deck prints it.
+* core; SP on VCM and SN on SUM, both 1.05 V, as they rest in the core. Every net of the two
+* comparators carries the drawn core's wiring (build/wiring/comparator.inc, from the extracted core
+* by layout/wiring.py, `make wiring`). Each printed figure is described where the deck prints it.
 .param sl=2e6 ld=0.1 v0h=1.2 v0l=0.9 toff=1 nsh=0 nsl=1
 * supplies: the main one for the loads and the other consumers' diodes; the bias block and each
 * comparator on their own source, so that their currents can be read
@@ -38,7 +38,7 @@ VRL rl_s 0 PWL(0 {v0l} {2*ld/sl} {v0l - 2*ld})
 RRL rl_s inl 1k
 XCH inh vh vcm sum outh ibh enh vddh 0 comparator
 XCL inl vl vcm sum outl ibl enh vddl 0 comparator
-.include $ROOT/benches/comparator_wire.inc
+.include $ROOT/build/wiring/comparator.inc
 * loads: SETB's inverter, the latch's RSTB input, and their wires
 XLHN setb outh 0 0 sg13_hv_nmos w=1u l=0.5u
 XLHP setb outh vdd vdd sg13_hv_pmos w=2.5u l=0.5u

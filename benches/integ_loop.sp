@@ -1,11 +1,11 @@
 integ_loop: loop gain of the integrator OTA in its Cint feedback, both comparators as load
 * integ_ota with Cint (cap_cmim 81.65 x 81.65 um, as in osc_core) from SUM to RAMP, INP at VCM
 * (1.05 V through 1 kOhm with 1 nF); RAMP drives both comparators' INP (INN at VH and VL, each
-* through 10 kOhm) and its wire (20 fF); SUM carries what it carries in osc_core: the two
-* steering switches (one on, into the mirror's sink output, about 20 fF with its wire), their
-* half-size dummies, the start-up short across Cint (off) and 12 fF of wire, and the capacitive
-* mode's switches in R mode. The bias block feeds
-* the OTA and both comparators.
+* through 10 kOhm); SUM carries what it carries in osc_core: the two steering switches (one on,
+* into the mirror's sink output, about 20 fF with its wire), their half-size dummies, the
+* start-up short across Cint (off) and the capacitive mode's switches in R mode. The wiring of
+* the integrator, the comparators, SUM and RAMP is the drawn core's (build/wiring/integ_loop.inc).
+* The bias block feeds the OTA and both comparators.
 * Loop break: Middlebrook's double injection at the OTA's inverting input, between SUM (y, the
 * return side) and INN (x, the forward side): a series voltage source (Tv = -v(y)/v(x)) and a
 * current into SUM (Ti = i_y/i_x, both currents flowing away from the injection point), then
@@ -42,8 +42,6 @@ IHR 0 sum DC {ihr}
 * comparators
 XCMPH ramp vh vcm sumc ch ibh enh vdd 0 comparator
 XCMPL ramp vl vcm sumc cl ibl enh vdd 0 comparator
-CWCH ch 0 6f
-CWCL cl 0 6f
 * SUM's devices in osc_core: SW4 on into the sink's output (its cascode drain and wire, 20 fF),
 * SW1 off, the dummies, the Cint short off
 XSW4 nk vdd sum 0 sg13_hv_nmos w=4u l=0.5u
@@ -55,7 +53,6 @@ XDM1 sum vdd sum 0 sg13_hv_nmos w=2u l=0.5u
 XDM4 sum 0 sum 0 sg13_hv_nmos w=2u l=0.5u
 XSCN sum 0 ramp 0 sg13_hv_nmos w=4u l=0.5u
 XSCP sum vdd ramp vdd sg13_hv_pmos w=1u l=0.5u
-CWR ramp 0 20f
 * the capacitive mode's switches, as in osc_core, in R mode (MODEH low): the open force T-switch
 * (its middle held at DUMP, here VCM) and sense switch to the CS pad (10 pF sensor, 5 pF pad),
 * SUMC switched to SUM for the comparators' second pair, the crossbar straight between the
@@ -66,7 +63,9 @@ CNSX nsx 0 12f
 CNKX nkx 0 12f
 RNSX nsx vcm 1G
 RNKX nkx vcm 1G
-CWS sum 0 12f
+* the drawn core's wiring on the integrator's and the comparators' nets, SUM, RAMP, CH and CL
+* among them (layout/wiring.py from the extracted core, `make wiring`)
+.include $ROOT/build/wiring/integ_loop.inc
 .save v(inn) v(sum) v(ramp) i(vinj)
 .control
 op
