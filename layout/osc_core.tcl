@@ -101,17 +101,18 @@ proc build {} {
         {XFAN XFBN XFMN XSN XCRN XCCN}
         {XXS1 XXS2 XXC1 XXC2 XCN XMMN}
     }
-    # the core: integrator, Cint and the dump follower; the comparators side by side, the latch
-    # and the mode switches (their crossbar on the latch's current pins); over them, left of the
-    # upper comparator's OUT, the integrator's enable (ENI) and the gates of Cint's short; right
-    # over that OUT the SETB inverter (OUT is held to a bias-set current; SETB, strongly driven,
-    # runs on to the latch), the output buffer, Cint's short, the start-state devices and CBD,
-    # then the mode-change detector (its slow inverters' long NMOS on the left, where there is room)
+    # the core: integrator, Cint and the dump follower; the comparators side by side with the
+    # SETB inverter between them, right beside the upper comparator's OUT (OUT is held to a
+    # bias-set current, so CH is kept short; SETB, strongly driven, runs on to the latch), the
+    # latch and the mode switches (their crossbar on the latch's current pins); over them the
+    # integrator's enable (ENI) and the gates of Cint's short, the output buffer, Cint's short,
+    # the start-state devices and CBD, then the mode-change detector (its slow inverters' long
+    # NMOS on the left, where there is room)
     block_cell osc_core $cir/osc_core.sp osc_core {
         {XINT XCINT XDB}
-        {XCMPH XCMPL XLS XMS}
+        {XCMPH XMSN XMSP XCMPL XLS XMS}
         {XMEIN1 XMEIN2 XMEIP1 XMEIP2 XMSHN1 XMSHN2 XMSHP1 XMSHP2 XMSIN XMSIP XMMBN XMD1N XMD2N
-         {at 59} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P XCBD
+         {at 59} XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P XCBD
          XMBC1 XMBC2 XMBC3 XMBC4 XMMBP XMD1P XMD2P XCMD1 XCMD2}
     } 1
 }

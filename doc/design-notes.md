@@ -294,6 +294,31 @@ core_period +4.61 % (`signoff run signoff/osc_core.toml`, extracted, tt; the cor
 207 fF (RAMP and SUM now reach the mode cell at the row's right end; CS 48 fF, LSRC and LSNK
 35..37 fF).
 
+**The comparator's second pair did not fit the comparators' row.** The comparator with its SP/SN
+pair on a tail of its own (a draft of it with 40 um pairs at first, in a scratch copy; then the
+committed netlist) is drawn as one cell for both comparators, each pair common-centroid in two rows
+(d A A B B d over d B B A A d) and the two pairs side by side in the same two rows, so that their
+drains' tracks stay in one channel. Attempts, each a whole `signoff run signoff/osc_core.toml` on
+the scratch copy (DRC 0 and LVS match in every one; core_period extracted, tt):
+1. the sense pair's rows beside the input pair's, the rest as before: the comparator 79.7 um wide,
+   the comparators' row 224 um, 58,497 um2 (over the 55,624 um2 of the first drawing);
+2. the sense pair in two rows of its own under the input pair: 59,474 um2;
+3. as 1, the mode cell in the bottom row beside a narrower follower (its Cc in a row of its own):
+   54,475 um2, core_period +3.97 %, but ISRC, ISNK and DUMP 25..36 fF more than with the mode
+   cell beside the latch;
+4. as 1, the hysteresis bias moved to the tails' row and stage 2 beside stage 1's loads, which
+   brings the comparator back to 67.8 um and the mode cell back beside the latch: 53,357 um2,
+   core_period +3.56 % (DA and EA 5..7 fF more than in 3, the steering nets far less);
+5. as 4, the mode cell's crossbar in its top row: +3.54 % (kept, with the stand-in comparator too);
+6. as 5, Z's and OUT's current sources beside their inverters (ZP, OP, ON 8..10 fF less, but Y
+   5 fF and Z 2 fF more): +3.85 %, not kept.
+On the draft, wiring groups taken out of a copy of the extracted core (core bench, tt, extracted
+mirror): none +3.54 %, the output path's (Y, Z, ZP, ZN, OP, ON, CH, CL, SETB) +2.54 %, the linear
+stages' +2.95 %, the latch's, steering and mode nets' +3.47 %; the draft's schematic core +2.50 %.
+With the committed comparator (20 um pairs at L = 0.5 um) drawn as 5: 203.5 x 252.2 um,
+51,322 um2, DRC 0, LVS match, core_period +3.35 % (`signoff run signoff/osc_core.toml`,
+extracted, tt, 136 s with the machine shared).
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
