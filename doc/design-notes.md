@@ -319,6 +319,30 @@ With the committed comparator (20 um pairs at L = 0.5 um) drawn as 5: 203.5 x 25
 51,322 um2, DRC 0, LVS match, core_period +3.35 % (`signoff run signoff/osc_core.toml`,
 extracted, tt, 136 s with the machine shared).
 
+**The comparators' outputs carried the drawn core's delay.** With the committed comparator drawn
+(51,322 um2) core_period read +3.35 % extracted against +2.50 % for the draft's schematic core;
+wiring groups taken out of a copy of its extraction (core bench, tt, `signoff sim` on a copy of
+signoff/jujora.toml, extracted mirror): the output path's (Y, Z, ZP, ZN, OP, ON, CH, CL, SETB)
++2.33 %, the linear stages' +2.79 %, Y and Z alone +2.62 %, CH, CL and SETB alone +2.46 %: OUT is
+held to IB/2, so every fF on CH and CL is a slower edge, and Y is the one node that integrates.
+Fix, each step a whole `signoff run signoff/osc_core.toml` (extracted, tt; DRC 0, LVS match):
+1. SETB's inverter from the row above into the comparators' row, between them, beside the upper
+   comparator's OUT: CH 14.0 -> 9.5 fF, SETB 22.6 -> 17.9 fF, +3.16 %, 52,302 um2;
+2. Z's inverter's Y side next to the push-pull: XMP7 and XMN7 moved from stage 3's row into the
+   top row between XMYD and Z's inverter (FA and DC, driven by diodes, cross rows instead), XMENP
+   and XMPN down a row to keep the width: Y 9.6 -> 6.9 fF, +2.93 %, 52,469 um2;
+3. the hysteresis sources beside the tails' bias, right under XMH1 (HP 19.3 -> 12.4 fF): +2.918 %.
+Tried and not kept: Z's and OUT's current sources next to their inverters (+3.85 % on the draft,
+Y longer), the hysteresis switches at the top row's right end (+3.31 %: DA, HP, HX and Z longer).
+The drawn core now: 208.4 x 251.8 um, 52,469 um2, DRC 0, LVS match (`signoff run
+signoff/osc_core.toml`, 148 s for the core bench with another run beside it), core_period
++2.918 % (extracted, tt); `signoff sim signoff/jujora.toml core --corner tt` (extracted core and
+mirror) +2.917 %. `make wiring` from this extraction: comparator's inner nets TS 36.8, DA 34.3,
+T1 33.7, NB 33.1, DB 26.2, ZP 25.1 fF; the integrator's TAIL 255.4, FB 84.8, FA 82.1, NBN 68.5,
+A 65.0, NCP 41.4 fF; the follower's D2 31.0, DUMP 79.1 fF (dump_loop at ss_cold 65.4 deg,
+integ_loop at tt 63.8 deg and 65.5 dB, `signoff sim`, schematic blocks with the wiring where the
+bench includes it: only dump_loop includes build/wiring/).
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
