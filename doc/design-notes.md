@@ -301,7 +301,7 @@ committed netlist) is drawn as one cell for both comparators, each pair common-c
 drains' tracks stay in one channel. Attempts, each a whole `signoff run signoff/osc_core.toml` on
 the scratch copy (DRC 0 and LVS match in every one; core_period extracted, tt):
 1. the sense pair's rows beside the input pair's, the rest as before: the comparator 79.7 um wide,
-   the comparators' row 224 um, 58,497 um2 (over the 55,624 um2 of the first drawing);
+   the comparators' row 224 um, 58,497 um2 (over 55,624 um2, the bound this redrawing keeps under);
 2. the sense pair in two rows of its own under the input pair: 59,474 um2;
 3. as 1, the mode cell in the bottom row beside a narrower follower (its Cc in a row of its own):
    54,475 um2, core_period +3.97 %, but ISRC, ISNK and DUMP 25..36 fF more than with the mode
@@ -333,7 +333,8 @@ Fix, each step a whole `signoff run signoff/osc_core.toml` (extracted, tt; DRC 0
    and XMPN down a row to keep the width: Y 9.6 -> 6.9 fF, +2.93 %, 52,469 um2;
 3. the hysteresis sources beside the tails' bias, right under XMH1 (HP 19.3 -> 12.4 fF): +2.918 %.
 Tried and not kept: Z's and OUT's current sources next to their inverters (+3.85 % on the draft,
-Y longer), the hysteresis switches at the top row's right end (+3.31 %: DA, HP, HX and Z longer).
+Y longer), the hysteresis switches at the top row's right end (+3.31 %: DA, HP, HX and Z longer)
+or between Z's inverter and XMZD (+2.947 % against +2.918 %: DA, HP and HX longer, Z no shorter).
 The drawn core now: 208.4 x 251.8 um, 52,469 um2, DRC 0, LVS match (`signoff run
 signoff/osc_core.toml`, 148 s for the core bench with another run beside it), core_period
 +2.918 % (extracted, tt); `signoff sim signoff/jujora.toml core --corner tt` (extracted core and
@@ -341,7 +342,9 @@ mirror) +2.917 %. `make wiring` from this extraction: comparator's inner nets TS
 T1 33.7, NB 33.1, DB 26.2, ZP 25.1 fF; the integrator's TAIL 255.4, FB 84.8, FA 82.1, NBN 68.5,
 A 65.0, NCP 41.4 fF; the follower's D2 31.0, DUMP 79.1 fF (dump_loop at ss_cold 65.4 deg,
 integ_loop at tt 63.8 deg and 65.5 dB, `signoff sim`, schematic blocks with the wiring where the
-bench includes it: only dump_loop includes build/wiring/).
+bench includes it: only dump_loop includes build/wiring/). The run's verdict is SIGNOFF FAIL on
+one item only: signoff finds nothing failing under signoff/pending's row osc_core:spec:core_period,
+which is to be removed (as is jujora:spec:core_period, whose core bench reads the same figure).
 
 ## Level shifters and counter
 
