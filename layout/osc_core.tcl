@@ -48,14 +48,14 @@ proc build {} {
         {XMPB XMPT XMPBN XMPCN XMPCP XMOFF XMOT XMENP XMOCP XMOA}
         {XMP7 XMP8 XMP9 XMP10 XCL}
     }
-    # comparator, one row a stage group, so that a stage's nets stay in one row and one channel
-    # (no spine); of the signal nets only DA, DB, T1 (the pair's two rows), Y and the hysteresis
-    # currents HP, HX cross rows: the tail and the PMOS bias at the bottom; the pair's first row
-    # with stage 1's loads (DA, DB) and the hysteresis currents' bias; the pair's second row
-    # with stage 2 beside it (its gates on DA, DB), stage 3 and the push-pull (EA .. FB, DC);
-    # on top the power-down, the current sources and the two inverters side by side, Y's
-    # devices near the push-pull below, the hysteresis switches just left of them at the start
-    # of Z's devices, OUT at the cell's right edge, next to the lower comparator and the latch.
+    # comparator: the tails of both pairs, the PMOS bias and the hysteresis currents' sources at
+    # the bottom (HP right under its switch XMH1); the input pair's and the sense pair's first
+    # rows side by side (their drains DA, DB on one track each) with stage 1's loads and stage 2
+    # (its gates on DA, DB); their second rows with stage 3 and the push-pull's mirror (EA .. FB,
+    # DC); on top the power-down, the current sources, the push-pull's output devices (XMP7,
+    # XMN7) right beside Z's inverter, so that Y, the one node that integrates, stays in one
+    # channel, the hysteresis switches just left of them, and OUT's inverter at the cell's right
+    # edge, next to SETB's inverter (upper comparator) or the latch (lower comparator).
     # Its channels put the nets that rise with INP (+) on tracks next to each other, then those
     # that fall (-), a track apart: every stage inverts, and neighbours of opposite sign would
     # couple twice (Miller)
