@@ -48,14 +48,14 @@ proc build {} {
         {XMPB XMPT XMPBN XMPCN XMPCP XMOFF XMOT XMENP XMOCP XMOA}
         {XMP7 XMP8 XMP9 XMP10 XCL}
     }
-    # comparator, one row a stage group, so that a stage's nets stay in one row and one channel
-    # (no spine); of the signal nets only DA, DB, T1 (the pair's two rows), Y and the hysteresis
-    # currents HP, HX cross rows: the tail and the PMOS bias at the bottom; the pair's first row
-    # with stage 1's loads (DA, DB) and the hysteresis currents' bias; the pair's second row
-    # with stage 2 beside it (its gates on DA, DB), stage 3 and the push-pull (EA .. FB, DC);
-    # on top the power-down, the current sources and the two inverters side by side, Y's
-    # devices near the push-pull below, the hysteresis switches just left of them at the start
-    # of Z's devices, OUT at the cell's right edge, next to the lower comparator and the latch.
+    # comparator: the tails of both pairs, the PMOS bias and the hysteresis currents' sources at
+    # the bottom (HP right under its switch XMH1); the input pair's and the sense pair's first
+    # rows side by side (their drains DA, DB on one track each) with stage 1's loads and stage 2
+    # (its gates on DA, DB); their second rows with stage 3 and the push-pull's mirror (EA .. FB,
+    # DC); on top the power-down, the current sources, the push-pull's output devices (XMP7,
+    # XMN7) right beside Z's inverter, so that Y, the one node that integrates, stays in one
+    # channel, the hysteresis switches just left of them, and OUT's inverter at the cell's right
+    # edge, next to SETB's inverter (upper comparator) or the latch (lower comparator).
     # Its channels put the nets that rise with INP (+) on tracks next to each other, then those
     # that fall (-), a track apart: every stage inverts, and neighbours of opposite sign would
     # couple twice (Miller)
@@ -67,10 +67,10 @@ proc build {} {
     # that would couple twice apart
     set ::PITCH 0.5
     comparator_cell lay_comparator $cir/comparator.sp {
-        {XMPT XMPTS XMPB XMOFF XMHD XMH2 XMHP1 XMHP2}
+        {XMPT XMPTS XMPB XMOFF XMHP1 XMHP2 XMHD XMH2}
         {PAIR1 SPAIR1 XMN1 XMX1 XMX2 XMN2 XM3 XMT2 XM4 XMP3 XMY3 XMY4 XMP4}
-        {PAIR2 SPAIR2 XM5 XMT3 XM6 XMP5 XMP6 XMP8 XMP7 XMN8 XMN7}
-        {XMENP XMPN XMZP XMOP XMENN XMNB XMZN XMON XMHQ XMH1 XMYD XI1N XI1P XMZD XI2P XI2N XMOD}
+        {PAIR2 SPAIR2 XM5 XMT3 XM6 XMP5 XMP6 XMP8 XMN8 XMENP XMPN}
+        {XMZP XMOP XMENN XMNB XMZN XMON XMHQ XMH1 XMN7 XMYD XI1N XMP7 XI1P XMZD XI2P XI2N XMOD}
     }
     set ::fast $fast
     set ::polarity {}
@@ -101,17 +101,18 @@ proc build {} {
         {XFAN XFBN XFMN XSN XCRN XCCN}
         {XXS1 XXS2 XXC1 XXC2 XCN XMMN}
     }
-    # the core: integrator, Cint and the dump follower; the comparators side by side, the latch
-    # and the mode switches (their crossbar on the latch's current pins); over them, left of the
-    # upper comparator's OUT, the integrator's enable (ENI) and the gates of Cint's short; right
-    # over that OUT the SETB inverter (OUT is held to a bias-set current; SETB, strongly driven,
-    # runs on to the latch), the output buffer, Cint's short, the start-state devices and CBD,
-    # then the mode-change detector (its slow inverters' long NMOS on the left, where there is room)
+    # the core: integrator, Cint and the dump follower; the comparators side by side with the
+    # SETB inverter between them, right beside the upper comparator's OUT (OUT is held to a
+    # bias-set current, so CH is kept short; SETB, strongly driven, runs on to the latch), the
+    # latch and the mode switches (their crossbar on the latch's current pins); over them the
+    # integrator's enable (ENI) and the gates of Cint's short, the output buffer, Cint's short,
+    # the start-state devices and CBD, then the mode-change detector (its slow inverters' long
+    # NMOS on the left, where there is room)
     block_cell osc_core $cir/osc_core.sp osc_core {
         {XINT XCINT XDB}
-        {XCMPH XCMPL XLS XMS}
+        {XCMPH XMSN XMSP XCMPL XLS XMS}
         {XMEIN1 XMEIN2 XMEIP1 XMEIP2 XMSHN1 XMSHN2 XMSHP1 XMSHP2 XMSIN XMSIP XMMBN XMD1N XMD2N
-         {at 59} XMSN XMSP XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P XCBD
+         {at 59} XMO1N XMO1P XMO2N XMO2P XSCN XSCP XMENN XMENP XMBR XMBD XMR1N XMR1P XMR2N XMR2P XCBD
          XMBC1 XMBC2 XMBC3 XMBC4 XMMBP XMD1P XMD2P XCMD1 XCMD2}
     } 1
 }

@@ -294,6 +294,58 @@ core_period +4.61 % (`signoff run signoff/osc_core.toml`, extracted, tt; the cor
 207 fF (RAMP and SUM now reach the mode cell at the row's right end; CS 48 fF, LSRC and LSNK
 35..37 fF).
 
+**The comparator's second pair did not fit the comparators' row.** The comparator with its SP/SN
+pair on a tail of its own (a draft of it with 40 um pairs at first, in a scratch copy; then the
+committed netlist) is drawn as one cell for both comparators, each pair common-centroid in two rows
+(d A A B B d over d B B A A d) and the two pairs side by side in the same two rows, so that their
+drains' tracks stay in one channel. Attempts, each a whole `signoff run signoff/osc_core.toml` on
+the scratch copy (DRC 0 and LVS match in every one; core_period extracted, tt):
+1. the sense pair's rows beside the input pair's, the rest as before: the comparator 79.7 um wide,
+   the comparators' row 224 um, 58,497 um2 (over 55,624 um2, the bound this redrawing keeps under);
+2. the sense pair in two rows of its own under the input pair: 59,474 um2;
+3. as 1, the mode cell in the bottom row beside a narrower follower (its Cc in a row of its own):
+   54,475 um2, core_period +3.97 %, but ISRC, ISNK and DUMP 25..36 fF more than with the mode
+   cell beside the latch;
+4. as 1, the hysteresis bias moved to the tails' row and stage 2 beside stage 1's loads, which
+   brings the comparator back to 67.8 um and the mode cell back beside the latch: 53,357 um2,
+   core_period +3.56 % (DA and EA 5..7 fF more than in 3, the steering nets far less);
+5. as 4, the mode cell's crossbar in its top row: +3.54 % (kept, with the stand-in comparator too);
+6. as 5, Z's and OUT's current sources beside their inverters (ZP, OP, ON 8..10 fF less, but Y
+   5 fF and Z 2 fF more): +3.85 %, not kept.
+On the draft, wiring groups taken out of a copy of the extracted core (core bench, tt, extracted
+mirror): none +3.54 %, the output path's (Y, Z, ZP, ZN, OP, ON, CH, CL, SETB) +2.54 %, the linear
+stages' +2.95 %, the latch's, steering and mode nets' +3.47 %; the draft's schematic core +2.50 %.
+With the committed comparator (20 um pairs at L = 0.5 um) drawn as 5: 203.5 x 252.2 um,
+51,322 um2, DRC 0, LVS match, core_period +3.35 % (`signoff run signoff/osc_core.toml`,
+extracted, tt, 136 s with the machine shared).
+
+**The comparators' outputs carried the drawn core's delay.** With the committed comparator drawn
+(51,322 um2) core_period read +3.35 % extracted against +2.50 % for the draft's schematic core;
+wiring groups taken out of a copy of its extraction (core bench, tt, `signoff sim` on a copy of
+signoff/jujora.toml, extracted mirror): the output path's (Y, Z, ZP, ZN, OP, ON, CH, CL, SETB)
++2.33 %, the linear stages' +2.79 %, Y and Z alone +2.62 %, CH, CL and SETB alone +2.46 %: OUT is
+held to IB/2, so every fF on CH and CL is a slower edge, and Y is the one node that integrates.
+Fix, each step a whole `signoff run signoff/osc_core.toml` (extracted, tt; DRC 0, LVS match):
+1. SETB's inverter from the row above into the comparators' row, between them, beside the upper
+   comparator's OUT: CH 14.0 -> 9.5 fF, SETB 22.6 -> 17.9 fF, +3.16 %, 52,302 um2;
+2. Z's inverter's Y side next to the push-pull: XMP7 and XMN7 moved from stage 3's row into the
+   top row between XMYD and Z's inverter (FA and DC, driven by diodes, cross rows instead), XMENP
+   and XMPN down a row to keep the width: Y 9.6 -> 6.9 fF, +2.93 %, 52,469 um2;
+3. the hysteresis sources beside the tails' bias, right under XMH1 (HP 19.3 -> 12.4 fF): +2.918 %.
+Tried and not kept: Z's and OUT's current sources next to their inverters (+3.85 % on the draft,
+Y longer), the hysteresis switches at the top row's right end (+3.31 %: DA, HP, HX and Z longer)
+or between Z's inverter and XMZD (+2.947 % against +2.918 %: DA, HP and HX longer, Z no shorter).
+The drawn core now: 208.4 x 251.8 um, 52,469 um2, DRC 0, LVS match (`signoff run
+signoff/osc_core.toml`, 148 s for the core bench with another run beside it), core_period
++2.918 % (extracted, tt); `signoff sim signoff/jujora.toml core --corner tt` (extracted core and
+mirror) +2.917 %. `make wiring` from this extraction: comparator's inner nets TS 36.8, DA 34.3,
+T1 33.7, NB 33.1, DB 26.2, ZP 25.1 fF; the integrator's TAIL 255.4, FB 84.8, FA 82.1, NBN 68.5,
+A 65.0, NCP 41.4 fF; the follower's D2 31.0, DUMP 79.1 fF (dump_loop at ss_cold 65.4 deg,
+integ_loop at tt 63.8 deg and 65.5 dB, `signoff sim`, schematic blocks with the wiring where the
+bench includes it: only dump_loop includes build/wiring/). The run's verdict is SIGNOFF FAIL on
+one item only: signoff finds nothing failing under signoff/pending's row osc_core:spec:core_period,
+which is to be removed (as is jujora:spec:core_period, whose core bench reads the same figure).
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
