@@ -268,6 +268,92 @@ ss_cold / ff_hot (schematic of dump_buf with the wiring), under the 60 deg row a
 (tried, ss_cold: 0.73 pF with 2.6 kOhm 61.2 deg; 0.6 pF with 3.6 kOhm 60.9; 0.86 pF with 3.1 kOhm
 64.0; 1.0 pF with 3.6 kOhm 66.6): 77.8 / 66.1 / 79.6 deg, crossover 6.2 / 5.2 / 7.3 MHz.
 
+## Comparator
+
+**The comparator was not the two-stage comparator that the specification names (design review
+R31), and the core's period carried the summing node's step (R21).** The comparator now has a
+second PMOS pair, SP and SN, summed into its first stage on a tail of its own, with OUT high while
+(INP - INN) > (SN - SP); in osc_core SP is on VCM and SN on SUM, so that each comparator compares
+the voltage across Cint, which has no step, with its threshold's distance from VCM. Every design
+below was judged by the comparator bench with a wire estimate of 20 fF on each inner node of both
+comparators (benches/comparator_wire.inc; `--at cw=0` runs the bench without it), schematic: the
+attempts by scratch copies of the block and the bench (`signoff sim` of a scratch configuration
+under build/), the present cut by `signoff sim signoff/jujora.toml comparator` on its commit. Three
+two-stage designs, each with a first stage of the two pairs into NMOS diode loads and a
+cross-coupled pair at half of them:
+1. a second stage of an NMOS pair whose PMOS diode loads carry a cross-coupled pair 1.2 times
+   their size (bistable: the hysteresis and the snap), its currents mirrored onto Y as in a
+   current-mirror OTA, and two inverters of full strength: dtd4 78.95 ns with the wire estimate
+   (49.3 ns without), the upper comparator's td 22.9 / 42.7 / 91.4 / 207 ns at 2 / 0.2 / 0.02 /
+   0.002 V/us, hysteresis 0.75 mV, 45 uA (tt). td grows about twice a decade of slope, near the
+   slope^(-1/3) of a slow passage through a fold. Near its fold the latch regenerates with a time
+   constant C / ((beta - 1) gm), and beta - 1 is what sets the hysteresis, which the 1.5 mV row
+   holds small: by that scaling about 16 ns here, where 10 ns of dtd4 needs about 1.5 ns.
+2. the same with a wide second stage in weak inversion at twice the current and beta 1.4: 57.95 ns,
+   hysteresis 3.78 mV, 336 uA (its output mirrors far too large) at tt: a faster snap bought with
+   a hysteresis over the row, and still six times the delay row.
+3. two linear stages (the second an NMOS pair with cross-coupled PMOS loads) into the push-pull
+   node Y, the hysteresis current switched at DA by Z, current-limited inverters: 41.5 ns (tt):
+   with a gain of about 110 ahead of it, Y integrates the slow ramp.
+None met the delay row, so the comparator stays three linear stages, the second pair on a tail of
+its own, and the two-stage comparator of the specification stays open. The second pair takes half
+of the first stage's current (each tail 2 x IB, the total as before), which lowers each pair's
+gain, and the wire estimate slows every node. Steps on the three-stage comparator with the second
+pair (dtd4 at tt / ss_cold / ff_hot where run; '-' not run):
+- the stages as before, each tail 2 x IB: 11.83 / 12.26 / - ns, hysteresis 0.92 mV, 65 uA (tt);
+- the first stage's cross-coupled pair from 0.5 to 0.65 of its diodes and Z's NMOS twice its
+  PMOS: 8.98 / - / 11.50 ns (93.5 uA at ff_hot); at ss_cold the lower comparator's OUT did not
+  switch within the 2 V/us run's 50 ns after its trip (the run is now 100 ns past it);
+- the second stage's cross-coupled pair at 0.4 of its diodes: - / - / 10.80 ns (at 0.67 about
+  15 ns in the scratch lag deck, and with a pair three times wider 16.7 ns: the stage no longer
+  settled at 2 V/us);
+- Z's current limit from IB to 2 x IB and OUT's from IB to IB/2: 6.93 / 11.87 / 9.67 ns, 96.5 uA
+  at ff_hot (Z's crossing is where the slow ramp's delay grows; at 1.5 x IB 10.15 ns at ff_hot);
+- the four input devices from 40u/1u to 20u/0.5u (smaller drains on DA and DB): - / 10.47 /
+  10.01 ns;
+- the second stage's cross-coupled pair at a third of its diodes: 6.27 / 6.24 / 11.43 ns (stage 2
+  now settles at ss_cold; less gain ahead of Y at ff_hot);
+- the first stage's cross-coupled pair at 0.72 of its diodes: the present cut, below.
+Tried and not kept (ff_hot unless named): a cross-coupled pair in the third stage (3.9 ns more
+change of the upper comparator's delay with the slope, scratch lag deck), the third stage's pair
+three times wider (slower stage 2), the push-pull at twice its ratio (tt 9.74 ns, +6.4 uA), the output
+mirrors at L = 0.5 um (12.17 ns at ss_cold), Z's NMOS at three times its PMOS (10.45 ns), the
+second stage's loads at L = 0.5 um (11.43 ns at ss_cold), the first stage's tails at 1.5 x IB with
+the second stage at 1.5 times its current (11.28 ns).
+
+The present cut (comparator bench with the wire estimate, schematic, tt / ss_cold / ff_hot): dtd4
+8.45 / 8.58 / 9.78 ns; hysteresis 0.91 / 0.86 / 0.97 mV; 67.0 / 38.6 / 96.5 uA; 3.0 / 2.2 /
+4.8 nA with ENH low. td at 2 / 0.2 / 0.02 / 0.002 V/us at tt: upper 29.7 / 31.1 / 37.6 / 15.2 ns,
+lower 35.5 / 33.4 / 44.6 / 65.1 ns (td at 0.002 V/us is not resolved by the bench, as before).
+The delay row's margin is small at ff_hot, and the current row's there (96.5 of 100 uA).
+Without the wire estimate (`--at cw=0`): dtd4 6.48 / 3.79 / 8.05 ns, the upper comparator's td at
+2 V/us 20.8 / 25.6 / 18.0 ns.
+At tt with the estimate: hysteresis 0.88 / 0.91 / 0.96 mV at -40 / 27 / 85 C and 0.89 / 0.92 mV at
+2.7 / 3.6 V (a move of 0.08 mV over temperature and 0.03 mV over supply, against the plan's
+0.25 mV); dtd4 7.08 / 8.25 ns at -40 / 85 C and 10.55 / 7.41 ns at 2.7 / 3.6 V: at tt and 2.7 V,
+not a corner of the rows, the delay is 0.55 ns over the row's bound, and the crossings at 2.7 V
+(not run here) are likely to miss it with the estimate.
+
+**The comparator bench reached some sweep points only through ngspice's transient fallback
+(design review R38).** Where a downward DC sweep passes the comparator's snap, Newton from the
+point before did not converge within ngspice's 50 iterations a sweep point (itl2), and gmin and
+source stepping failed too: the bench on the present cut at tt, each sweep from a fresh operating
+point but with the default itl2, took 6 points of the lower comparator's downward sweeps from the
+fallback. Fix: each sweep and transient starts from a fresh operating point (reset) with the
+hysteresis state of its start as .nodeset, and itl2 = 400 carries the sweeps through the snap: no
+fallback at tt and ff_hot (the runs above), with the same figures at tt as with the default. At
+ss_cold the downward sweeps still take 7 points from the fallback (26 with the default), points
+past the fold, where the comparator has one state only; with itl2 = 2000 and 100 gmin and source
+steps the lower comparator's downward sweep stayed on its first branch and never tripped (a
+scratch deck of that sweep, ss_cold), so that is not used. R38 stays open at ss_cold.
+
+**The core's period with the summed pair (design review R21).** The core bench on the schematic
+core and mirror (a scratch configuration without their layouts, tt): period 5.1113 us, +2.23 %
+over alpha R (T - alpha R = 111 ns), against +3.60 % with the comparator before (schematic); the
+drawn core's figure comes with its layout. integ_loop with the comparators' SN on SUM: phase
+margin 63.2 / 64.4 / 61.8 deg, gain 65.4 / 66.6 / 64.3 dB at tt / ss_cold / ff_hot (schematic, no
+wiring; the README's sign-off run read 63.5 / 64.4 / 62.3 deg and 65.4 / 65.6 / 64.3 dB before).
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
