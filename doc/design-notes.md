@@ -331,8 +331,11 @@ Without the wire estimate (`--at cw=0`): dtd4 6.48 / 3.79 / 8.05 ns, the upper c
 At tt with the estimate: hysteresis 0.88 / 0.91 / 0.96 mV at -40 / 27 / 85 C and 0.89 / 0.92 mV at
 2.7 / 3.6 V (a move of 0.08 mV over temperature and 0.03 mV over supply, against the plan's
 0.25 mV); dtd4 7.08 / 8.25 ns at -40 / 85 C and 10.55 / 7.41 ns at 2.7 / 3.6 V: at tt and 2.7 V,
-not a corner of the rows, the delay is 0.55 ns over the row's bound, and the crossings at 2.7 V
-(not run here) are likely to miss it with the estimate.
+not a corner of the rows, the lower comparator's delay at 2 V/us is 2.6 ns longer than at
+0.2 V/us, 0.55 ns over the row's bound. At the four crossings of the specification's ranges
+(benches/crossings.toml, with the estimate) ss -40 C 3.6 V, ss 85 C 2.7 V, ff 85 C 2.7 V,
+ff -40 C 3.6 V: dtd4 7.14 / 7.28 / 8.45 / 7.25 ns, hysteresis 0.88 / 0.93 / 0.95 / 0.90 mV,
+45.4 / 64.9 / 86.3 / 60.2 uA.
 
 **The comparator bench reached some sweep points only through ngspice's transient fallback
 (design review R38).** Where a downward DC sweep passes the comparator's snap, Newton from the
