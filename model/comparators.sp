@@ -50,6 +50,10 @@ XLLP rx outl vdd vdd sg13_hv_pmos w=1u l=0.5u
 CWL outl 0 6f
 CRX rx 0 5f
 VHALF half 0 {vdd/2}
+* every operating point here has the upper comparator below its trips and the lower one above
+* theirs: that state as .nodeset (without it the AC point at ff_hot came only from ngspice's
+* transient fallback)
+.nodeset v(xch.y)=0 v(xch.z)={vdd} v(outh)=0 v(xcl.y)={vdd} v(xcl.z)=0 v(outl)={vdd}
 .control
 op
 let th = v(half)

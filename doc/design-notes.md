@@ -356,6 +356,15 @@ over alpha R (T - alpha R = 111 ns), against +3.60 % with the comparator before 
 drawn core's figure comes with its layout. integ_loop with the comparators' SN on SUM: phase
 margin 63.2 / 64.4 / 61.8 deg, gain 65.4 / 66.6 / 64.3 dB at tt / ss_cold / ff_hot (schematic, no
 wiring; the README's sign-off run read 63.5 / 64.4 / 62.3 deg and 65.4 / 65.6 / 64.3 dB before).
+The model bench (scratch configuration: the schematic core with this comparator, the extracted
+mirror of a clean-clone build, everything else schematic), tt / ss_cold / ff_hot: model_agreement
+0.104 / 0.063 / 0.091 %, conversion_spread 0.0075 / 0.0067 / 0.0081 % (0.0043 / 0.0038 / 0.0045 %
+in the README's run: the comparators' share, 0.0073 % at tt, grew with the smaller input pairs'
+flicker noise). Its comparator deck's AC point at ff_hot came only from ngspice's transient
+fallback, which the model bench refuses outside the sweeps: the deck now sets the comparators'
+state (the upper below its trips, the lower above) as .nodeset. With the mirror's schematic as
+well, the model's 1 MOhm reversal run at ss_cold stopped with 'timestep too small' at the mirror's
+input node, 5 us after the upper trip; the sign-off simulates the extracted mirror.
 
 ## Level shifters and counter
 
