@@ -359,8 +359,9 @@ wiring; the README's sign-off run read 63.5 / 64.4 / 62.3 deg and 65.4 / 65.6 / 
 The model bench (scratch configuration: the schematic core with this comparator, the extracted
 mirror of a clean-clone build, everything else schematic), tt / ss_cold / ff_hot: model_agreement
 0.104 / 0.063 / 0.091 %, conversion_spread 0.0075 / 0.0067 / 0.0081 % (0.0043 / 0.0038 / 0.0045 %
-in the README's run: the comparators' share, 0.0073 % at tt, grew with the smaller input pairs'
-flicker noise). Its comparator deck's AC point at ff_hot came only from ngspice's transient
+in the README's run: the comparators' share at tt is 0.0073 % against 0.0039 % in a clean-clone
+run's model bench, from the input pairs at a quarter of their area, whose flicker noise doubles,
+and the second pair). Its comparator deck's AC point at ff_hot came only from ngspice's transient
 fallback, which the model bench refuses outside the sweeps: the deck now sets the comparators'
 state (the upper below its trips, the lower above) as .nodeset. With the mirror's schematic as
 well, the model's 1 MOhm reversal run at ss_cold stopped with 'timestep too small' at the mirror's
