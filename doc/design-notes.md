@@ -341,10 +341,10 @@ signoff/osc_core.toml`, 148 s for the core bench with another run beside it), co
 mirror) +2.917 %. `make wiring` from this extraction: comparator's inner nets TS 36.8, DA 34.3,
 T1 33.7, NB 33.1, DB 26.2, ZP 25.1 fF; the integrator's TAIL 255.4, FB 84.8, FA 82.1, NBN 68.5,
 A 65.0, NCP 41.4 fF; the follower's D2 31.0, DUMP 79.1 fF (dump_loop at ss_cold 65.4 deg,
-integ_loop at tt 63.8 deg and 65.5 dB, `signoff sim`, schematic blocks with the wiring where the
-bench includes it: only dump_loop includes build/wiring/). The run's verdict is SIGNOFF FAIL on
-one item only: signoff finds nothing failing under signoff/pending's row osc_core:spec:core_period,
-which is to be removed (as is jujora:spec:core_period, whose core bench reads the same figure).
+integ_loop at tt 63.8 deg and 65.5 dB before its bench took the wiring, `signoff sim`). With
+core_period met, its two rows left signoff/pending; the comparator and integ_loop benches now
+include the drawn wiring as dump_loop does (the comparator's figures with it: section
+Comparator).
 
 ## Comparator
 
