@@ -537,9 +537,24 @@ layout; run times with the machine shared by other helpers' runs, two of these a
 | cap_temperature_drift_10p | cap_tempco_10p.dt_pct | 0.416 | 0.540 | 0.251 | 141 / 117 / 145 s |
 
 The R mode with the mode's switches in place (schematic core): core bench at tt, period_err_pct
-+3.603 % (+3.60 % before the mode, the figure of the design review's R21 run); integ_loop PM
++3.6031 % against +3.5992 % for the core before the mode (the same bench on a copy of the tree
+before these changes): +0.004 %, where the budget allows 0.2 %; integ_loop PM
 63.98 / 65.05 / 63.17 deg (tt / ss_cold / ff_hot); leakage 0.0560 nA at ff_hot (RREF's off force
 switch among the off switches).
+
+The resistive rows at tt with the mode in place (the same views): trim err_max_pct 0.0551 (378 s),
+top r_err_pct +3.6 (404 s), supply dt_pct 0.1058 (204 s), tempco dt_pct 0.0936 (209 s), idd
+0.3456 mA, startup / startup_fast / startup_gate_high 32.54 / 32.56 / 32.54 us (about 370 s
+each), core_start ramp 1.316 V, first period 0.010 %, first edge at 1 MOhm 122.7 us (269 s),
+channel_change 110.7 us (242 s), v2i_loop PM 69.09 deg, v2i_hold pad 0.047 mV, v2i_drive peak
+0.198 mA, mirror bow 0.056 %, lshift, cosim 0 %, v2i_offset 0.048 mV (nominal run). dump_loop was not
+run: it includes the drawn core's wiring (build/wiring), which comes from the extraction of the
+R-mode core.
+
+Mode changes (scratch run at ss_cold: osc_core with the mirror and the bias, 2 uA each way, 10 pF
+on CS; MODEH up at 20 us and down at 60 us): CBD emptied at each change (BD under 0.4 mV within
+100 ns), RUN back 3.2 us after each; in C mode the node ran between VL and VH from its first rise,
+and back in R mode RAMP and SUM started at VCM with the period of before.
 
 **The off OTA left the sensor node's capacitance to chance.** With ENH low the first cut of
 integ_ota's power-down let TAIL, FA and FB float; the input pair's gate capacitance on SUM (about
