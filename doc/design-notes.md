@@ -551,10 +551,12 @@ channel_change 110.7 us (242 s), v2i_loop PM 69.09 deg, v2i_hold pad 0.047 mV, v
 run: it includes the drawn core's wiring (build/wiring), which comes from the extraction of the
 R-mode core.
 
-Mode changes (scratch run at ss_cold: osc_core with the mirror and the bias, 2 uA each way, 10 pF
-on CS; MODEH up at 20 us and down at 60 us): CBD emptied at each change (BD under 0.4 mV within
-100 ns), RUN back 3.2 us after each; in C mode the node ran between VL and VH from its first rise,
-and back in R mode RAMP and SUM started at VCM with the period of before.
+Mode changes (scratch run at ss_cold on an earlier cut of the mode, force switch 32/0.45 and the
+off OTA's tail floating: osc_core with the mirror and the bias, 2 uA each way, 10 pF on CS; MODEH up
+at 20 us and down at 60 us): BD fell from 2.70 V to 30 mV and 14 mV within 100 ns of each change,
+RUN rose again 3.2 us after each; the periods were 5.715 us in R mode before, 8.715 us in C mode
+from the second one on, and 5.715 us again in R mode after, RAMP and SUM at 1.064 and 1.045 V when
+RUN released them.
 
 **The off OTA left the sensor node's capacitance to chance.** With ENH low the first cut of
 integ_ota's power-down let TAIL, FA and FB float; the input pair's gate capacitance on SUM (about
