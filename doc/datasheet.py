@@ -66,6 +66,8 @@ CHANNEL_PINS = [
     ("IN1", "analog", "sensor pad 1, as IN0"),
     ("IN2", "analog", "sensor pad 2, as IN0"),
     ("IN3", "analog", "sensor pad 3, as IN0"),
+    ("CS", "analog", "capacitive sensor pad: the sensor from the pad to VSS, 1 pF to 1 nF, charged "
+                     "between VL and VH in the capacitive mode; open in the resistive mode"),
     ("VREF", "analog in", "0.2 V: the voltage the selected sensor is held at (a gate only)"),
     ("VH", "analog in", "1.3 V: the ramp's upper threshold (a gate only)"),
     ("VL", "analog in", "0.8 V: the ramp's lower threshold (a gate only)"),
@@ -75,6 +77,11 @@ CHANNEL_PINS = [
     ("SEL1", "logic in (VDDD)", "channel select, high bit: the counter's held `sel[1]`"),
     ("EN", "logic in (VDDD)", "enable: low turns the bias off, opens every mux switch and holds "
                               "the pass gate and the core"),
+    ("MODE", "logic in (VDDD)", "capacitive mode: high selects RREF in the mux, turns the "
+                                "integrator off and connects CS to the core; the counter's held "
+                                "`mode`"),
+    ("REF", "logic in (VDDD)", "reference reading: high selects RREF (10 kOhm on chip) in place of "
+                               "the selected input; the counter's held `ref`"),
     ("OSC_D", "logic out (VDDD)", "the oscillator at the logic level, period about "
                                   "0.5 ns/Ohm x R: the counter's `osc`"),
 ]
