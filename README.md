@@ -10,16 +10,28 @@ current two comparators and a latch reverse between VL = 0.8 V and VH = 1.3 V, s
 T = 2 Cint (VH - VL) R / (0.1 VREF) = 0.5 ns/Ohm x R, from 0.5 us at 1 kOhm to 0.5 ms at 1 MOhm. A
 reciprocal counter times a whole number of periods against a 10 MHz clock.
 
+The same core also reads a capacitive sensor of 1 pF to 1 nF on its pad CS (one side at VSS),
+swapping the roles of R and C (the same thesis, section 4.2, "Capacitance-to-Time"): with MODE
+high the mux selects an on-chip 10 kOhm reference resistor RREF, the integrator is off, and the
+steered mirror outputs charge the sensor directly between VL and VH through a force switch while
+the comparators sense it through a switch that carries no current, so that
+T = 2 (Cs + Cp) (VH - VL) RREF / (0.1 VREF) + constant = 0.5 us/pF x Cs + constant, trimmed at
+1 pF and 1 nF.
+
 ## Block diagram
 
 ```
  IN0..IN3 --[mux4: pad clamps, force + sense switches]--FORCE--[v2i pass NMOS]--DRAIN--[mirror]
-                                  \--SENSE--[v2i OTA -]      VREF--[v2i OTA +]     |ISRC |ISNK
+ RREF 10k --/      \--SENSE--[v2i OTA -]      VREF--[v2i OTA +]                  |ISRC |ISNK
  VCM, VH, VL (gates only) -----------------------------------------------> [osc_core]
    osc_core = integ_ota + Cint 10 pF + comparator x2 + latch_steer + dump_buf ---> OSC (VDD)
+            + mode_sw: force T-switch SUM-CS, sense switch CS-RAMP, ISRC/ISNK crossbar
+ CS (capacitive sensor pad) <-----------------------------------------------> [osc_core]
  [bias] self-biased, EN ---> every OTA, comparator, follower
- SEL1:0, EN (1.2 V) --[lshift_up]--> mux4, bias, v2i     OSC --[lshift_dn]--> OSC_D (1.2 V)
- OSC_D, CLK, APB3 --> [jujora_digital.sv, 1.2 V: registers + jujora_counter.sv] --> EN, held SEL, irq
+ SEL1:0, EN, MODE, REF (1.2 V) --[lshift_up]--> mux4, bias, v2i, osc_core
+ OSC --[lshift_dn]--> OSC_D (1.2 V)
+ OSC_D, CLK, APB3 --> [jujora_digital.sv, 1.2 V: registers + jujora_counter.sv]
+                  --> EN, held SEL, MODE, REF, irq
 ```
 
 One block a file: `cir/` holds the hand-written SPICE subcircuits (`cir/channel.sp` is the level
@@ -116,9 +128,9 @@ The drawn blocks are the mirror (`layout/mirror.tcl`) and the oscillator core
 (`layout/osc_core.tcl`), each signed off in a configuration of its own (`signoff/mirror.toml`,
 `signoff/osc_core.toml`, kind analog: DRC, LVS and a row on the extracted netlist). Pictures:
 `doc/mirror_layout.png`, `doc/osc_core_layout.png`. The blocks at the crossings of supply,
-temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI:
-its last run met every row that names all corners at all six crossings; core_period, a typical-only
-row, reads -6.0 .. +15.7 % there, with the cap_cmim spread inside).
+temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI;
+its last run was on the core before the capacitive mode's switches and the comparator's second
+pair, and has not been repeated on this one).
 
 ## Logic
 
