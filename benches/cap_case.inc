@@ -22,11 +22,12 @@ CVDDD vddd 0 100p
 .include $ROOT/benches/digital.inc
 * the microcontroller's strap: CTRL.MODE = 1
 VHM host_mode 0 {vddd}
-* a breakpoint every 10 ns through the logic's register writes and the channel's start (0 to
-* 7 us): d_cosim cannot step back, and a long time step that ngspice rejected across a logic
-* event stopped the run (time reversal in the Icarus shim, then 'timestep too small'); past it
-* the steps may grow to the deck's tmax
-VGRID grid 0 PULSE(0 1m 0 10n 10n 0 20n 350)
+* breakpoints at most 9 ns apart through the logic's register writes and the channel's start
+* (0 to 7 us: a pulse's four corners every 20 ns; with no pulse width ngspice sets none): d_cosim
+* cannot step back, and a long time step that ngspice rejected across a logic event stopped the
+* run (time reversal in the Icarus shim, then 'timestep too small'); past it the steps may grow
+* to the deck's tmax
+VGRID grid 0 PULSE(0 1m 0 5n 5n 1n 20n 350)
 RGRID grid 0 1k
 * done 0.2 us late (100 kOhm, 1 pF): the run stops once it passes 0.9 VDDD, after the counts are
 * out and read_counts.inc's reading time (done + 50 ns); tstop bounds a run whose done never rises

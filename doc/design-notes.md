@@ -540,9 +540,11 @@ is within it after 0.5 ms too.
 a long step across the register write at 3.4 us and stepped back behind the logic's time; d_cosim
 cannot go back ('time reversal in Icarus Shim VPI', then 'timestep too small'). The same stop,
 with 2 ns edges out of the logic's bridges, had stopped the top bench at ff_hot. At 20 ns the
-shorted run took 660 s. Fix: a breakpoint every 10 ns through the writes and the channel's start
-(0 to 7 us, a PULSE source in cap_case.inc), past which the step may grow to 500 ns: 79 s, 9239
-time points (scratch run, tt), status no_osc as before.
+shorted run took 660 s. Fix: breakpoints at most 10 ns apart through the writes and the channel's
+start (0 to 7 us), past which the step may grow to 500 ns: 79 s, 9239 time points (scratch run with
+a PWL grid, schematic core, tt), status no_osc as before. The grid is a PULSE source in
+cap_case.inc; its first form, with no pulse width, set no breakpoint at all in ngspice, and the
+shorted run stopped as before (extracted core, tt).
 
 **Runs end when the counts are read.** cap_case.inc stops the transient once the counter's done
 flag, 0.2 us late through an RC, passes 0.9 VDDD (`stop when`): a run is as long as its
