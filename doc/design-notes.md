@@ -445,6 +445,16 @@ state (the upper below its trips, the lower above) as .nodeset. With the mirror'
 well, the model's 1 MOhm reversal run at ss_cold stopped with 'timestep too small' at the mirror's
 input node, 5 us after the upper trip; the sign-off simulates the extracted mirror.
 
+**With the drawn core's wiring the comparator's delay falls with the ramp's slope.** Once the
+comparator bench took the extracted core's capacitors (build/wiring/comparator.inc, 7..37 fF on
+the inner nets, coupling between them kept) in place of the 20 fF estimate, td at 2 V/us came out
+4..7 ns longer than at 0.2 V/us: comparator_delay_slope 15.28 ns at tt on the first drawing of
+the two-pair comparator, and 19.68 / 15.30 / 28.03 ns at tt / ss_cold / ff_hot on the final one
+(whose shorter CH, SETB, Y and HP took core_period from +3.35 to +2.92 %); hysteresis
+0.91 / 0.86 / 0.97 mV, 67.0 / 38.6 / 96.5 uA, 3.5 / 2.5 / 5.3 nA off (`signoff sim`, tt, ss_cold,
+ff_hot, blocks from schematics with the drawn wiring). Not fixed: the row stays open with these
+figures (signoff/pending), after the three drawings recorded there.
+
 ## Level shifters and counter
 
 **A `>` in a .control `let` is an output redirection.** The first cosim run stopped with
