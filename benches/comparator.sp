@@ -55,10 +55,9 @@ VHALF half 0 {vdd/2}
 .nodeset v(xch.y)={nsh*vdd} v(xch.z)={(1-nsh)*vdd} v(outh)={nsh*vdd}
 .nodeset v(xcl.y)={nsl*vdd} v(xcl.z)={(1-nsl)*vdd} v(outl)={nsl*vdd}
 .save v(inh) v(inl) v(outh) v(outl) v(half) i(vddh) i(vddl) i(vddb)
-* up to 400 Newton iterations a DC sweep point (ngspice's default 50) carry the sweeps through the
-* comparator's snap at tt and ff_hot, where with 50 ngspice found those points only by its
-* transient fallback; at ss_cold a few points past the snap still need it
-.options itl2=400
+* up to 1000 Newton iterations a DC sweep point (ngspice's default 50) carry the sweeps through the
+* comparator's snap, where with 50 ngspice found those points only by its transient fallback
+.options itl2=1000
 .control
 echo "comparator: operating point"
 op

@@ -340,15 +340,14 @@ ff -40 C 3.6 V: dtd4 7.14 / 7.28 / 8.45 / 7.25 ns, hysteresis 0.88 / 0.93 / 0.95
 **The comparator bench reached some sweep points only through ngspice's transient fallback
 (design review R38).** Where a downward DC sweep passes the comparator's snap, Newton from the
 point before did not converge within ngspice's 50 iterations a sweep point (itl2), and gmin and
-source stepping failed too: the bench on the present cut at tt, each sweep from a fresh operating
-point but with the default itl2, took 6 points of the lower comparator's downward sweeps from the
-fallback. Fix: each sweep and transient starts from a fresh operating point (reset) with the
-hysteresis state of its start as .nodeset, and itl2 = 400 carries the sweeps through the snap: no
-fallback at tt and ff_hot (the runs above), with the same figures at tt as with the default. At
-ss_cold the downward sweeps still take 7 points from the fallback (26 with the default), points
-past the fold, where the comparator has one state only; with itl2 = 2000 and 100 gmin and source
+source stepping failed too: the bench on the present cut, each sweep from a fresh operating point
+but with the default itl2, took 6 points at tt and 26 at ss_cold from the fallback (15 at ss_cold
+with the bench's former sweeps, which started each from the analysis before). Fix: each sweep and
+transient starts from a fresh operating point (reset) with the hysteresis state of its start as
+.nodeset, and itl2 = 1000: no fallback at tt, ss_cold or ff_hot, with the same figures (at ss_cold
+itl2 = 400 left 7 points, and 2 without the .nodeset). With itl2 = 2000 and 100 gmin and source
 steps the lower comparator's downward sweep stayed on its first branch and never tripped (a
-scratch deck of that sweep, ss_cold), so that is not used. R38 stays open at ss_cold.
+scratch deck of that sweep, ss_cold), so gmin and source steps are left at ngspice's defaults.
 
 **The core's period with the summed pair (design review R21).** The core bench on the schematic
 core and mirror (a scratch configuration without their layouts, tt): period 5.1113 us, +2.23 %
