@@ -341,10 +341,10 @@ ff -40 C 3.6 V: dtd4 7.14 / 7.28 / 8.45 / 7.25 ns, hysteresis 0.88 / 0.93 / 0.95
 (design review R38).** Where a downward DC sweep passes the comparator's snap, Newton from the
 point before did not converge within ngspice's 50 iterations a sweep point (itl2), and gmin and
 source stepping failed too: the bench on the present cut, each sweep from a fresh operating point
-but with the default itl2, took 6 points at tt and 26 at ss_cold from the fallback (15 at ss_cold
-with the bench's former sweeps, which started each from the analysis before). Fix: each sweep and
-transient starts from a fresh operating point (reset) with the hysteresis state of its start as
-.nodeset, and itl2 = 1000: no fallback at tt, ss_cold or ff_hot, with the same figures (at ss_cold
+but with the default itl2, took 6 points at tt and 26 at ss_cold from the fallback (15 at
+ss_cold with the bench's former control section, the same sweeps without reset and .nodeset).
+Fix: each sweep and transient starts from a fresh operating point (reset) with the hysteresis
+state of its start as .nodeset, and itl2 = 1000: no fallback at tt, ss_cold or ff_hot, with the same figures (at ss_cold
 itl2 = 400 left 7 points, and 2 without the .nodeset). With itl2 = 2000 and 100 gmin and source
 steps the lower comparator's downward sweep stayed on its first branch and never tripped (a
 scratch deck of that sweep, ss_cold), so gmin and source steps are left at ngspice's defaults.
