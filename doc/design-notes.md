@@ -344,15 +344,17 @@ source stepping failed too: the bench on the present cut, each sweep from a fres
 but with the default itl2, took 6 points at tt and 26 at ss_cold from the fallback (15 at
 ss_cold with the bench's former control section, the same sweeps without reset and .nodeset).
 Fix: each sweep and transient starts from a fresh operating point (reset) with the hysteresis
-state of its start as .nodeset, and itl2 = 1000: no fallback at tt, ss_cold or ff_hot, with the same figures (at ss_cold
-itl2 = 400 left 7 points, and 2 without the .nodeset). With itl2 = 2000 and 100 gmin and source
+state of its start as .nodeset, and itl2 = 1000: no fallback at tt, ss_cold or ff_hot, with the
+same figures (at ss_cold itl2 = 400 left 7 points, and 2 without the .nodeset). With itl2 = 2000 and 100 gmin and source
 steps the lower comparator's downward sweep stayed on its first branch and never tripped (a
 scratch deck of that sweep, ss_cold), so gmin and source steps are left at ngspice's defaults.
 
 **The core's period with the summed pair (design review R21).** The core bench on the schematic
 core and mirror (a scratch configuration without their layouts, tt): period 5.1113 us, +2.23 %
-over alpha R (T - alpha R = 111 ns), against +3.60 % with the comparator before (schematic); the
-drawn core's figure comes with its layout. integ_loop with the comparators' SN on SUM: phase
+over alpha R (T - alpha R = 111 ns), against +3.60 % with the comparator before (schematic);
++2.23 % too with the mirror extracted (a clean-clone build's extraction); the drawn core's figure
+comes with its layout. At ss_cold and ff_hot, for information: +12.6 and -7.97 % (Cint at its wcs
+and bcs corners). integ_loop with the comparators' SN on SUM: phase
 margin 63.2 / 64.4 / 61.8 deg, gain 65.4 / 66.6 / 64.3 dB at tt / ss_cold / ff_hot (schematic, no
 wiring; the README's sign-off run read 63.5 / 64.4 / 62.3 deg and 65.4 / 65.6 / 64.3 dB before).
 The model bench (scratch configuration: the schematic core with this comparator, the extracted
