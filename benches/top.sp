@@ -31,8 +31,11 @@ CVDDD vddd 0 100p
 * ngspice's default reltol (1e-3) in place of the configuration's 1e-4: the reading is judged to
 * +-5 % and one CLK of about 260 is 0.4 %, and it halves the run (24026 time points in 2.6 minutes
 * at tt against 45875 in 4.8 with 1e-4; scratch runs of this deck)
+* A step of at most 10 ns: with 20 ns, ff_hot stopped with 'timestep too small' at 3.401 us, as
+* EN rises and the core, the mux decode and the bias switch together (scratch runs to 6 us: 10 ns
+* and reltol 1e-4 each ran through)
 option reltol=1e-3
-tran 20n 112u 0 20n uic
+tran 10n 112u 0 10n uic
 let hd = v(half)[0]
 .include $ROOT/benches/read_counts.inc
 print n_per n_clk status

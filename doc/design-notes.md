@@ -539,7 +539,7 @@ layout; run times with the machine shared by other helpers' runs, two of these a
 The R mode with the mode's switches in place (schematic core): core bench at tt, period_err_pct
 +3.6031 % against +3.5992 % for the core before the mode (the same bench on a copy of the tree
 before these changes): +0.004 %, where the budget allows 0.2 %; integ_loop PM
-63.98 / 65.05 / 63.17 deg (tt / ss_cold / ff_hot); leakage 0.0560 nA at ff_hot (RREF's off force
+64.04 / 64.95 / 63.17 deg (tt / ss_cold / ff_hot), gain 65.4 / 66.6 / 63.7 dB; leakage 0.0560 nA at ff_hot (RREF's off force
 switch among the off switches).
 
 The resistive rows at tt with the mode in place (the same views): trim err_max_pct 0.0551 (378 s),
@@ -557,6 +557,15 @@ at 20 us and down at 60 us): BD fell from 2.70 V to 30 mV and 14 mV within 100 n
 RUN rose again 3.2 us after each; the periods were 5.715 us in R mode before, 8.715 us in C mode
 from the second one on, and 5.715 us again in R mode after, RAMP and SUM at 1.064 and 1.045 V when
 RUN released them.
+
+At ss_cold and ff_hot: trim err_max_pct 0.129 / 0.625 (362 / 402 s), top r_err_pct +14.4 at
+ss_cold (345 s), supply dt_pct 0.028 at ss_cold (185 s).
+
+**The top bench stopped at ff_hot with 'timestep too small'** at 3.401 us, as EN rises and the
+core's new enable gates, the mux's decode and the bias switch together (the copy before the mode
+ran through: -7.0 % at ff_hot, 323 s, schematic core). Scratch runs of the deck to 6 us: with a
+step of at most 10 ns in place of 20 ns, or with reltol 1e-4 in place of 1e-3, it ran through.
+Fix: top.sp's step limit 10 ns.
 
 **The off OTA left the sensor node's capacitance to chance.** With ENH low the first cut of
 integ_ota's power-down let TAIL, FA and FB float; the input pair's gate capacitance on SUM (about
