@@ -26,16 +26,18 @@ CVDDD vddd 0 100p
 .include $ROOT/cir/channel.sp
 .include $ROOT/benches/clock_digital.inc
 .include $ROOT/benches/digital.inc
+* breakpoints at most 9 ns apart through the logic's register writes and the channel's start (0 to
+* 7 us), as in benches/cap_case.inc: d_cosim cannot step back, and a step that ngspice rejected
+* across EN's first rise stopped the run at ff_hot ('timestep too small' at 3.401 us)
+VGRID grid 0 PULSE(0 1m 0 5n 5n 1n 20n 350)
+RGRID grid 0 1k
 .save v(half) v(osc_d)
 .control
 * ngspice's default reltol (1e-3) in place of the configuration's 1e-4: the reading is judged to
 * +-5 % and one CLK of about 260 is 0.4 %, and it halves the run (24026 time points in 2.6 minutes
 * at tt against 45875 in 4.8 with 1e-4; scratch runs of this deck)
-* A step of at most 10 ns: with 20 ns, ff_hot stopped with 'timestep too small' at 3.401 us, as
-* EN rises and the core, the mux decode and the bias switch together (scratch runs to 6 us: 10 ns
-* and reltol 1e-4 each ran through)
 option reltol=1e-3
-tran 10n 112u 0 10n uic
+tran 20n 112u 0 20n uic
 let hd = v(half)[0]
 .include $ROOT/benches/read_counts.inc
 print n_per n_clk status

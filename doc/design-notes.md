@@ -801,8 +801,11 @@ ss_cold (345 s), supply dt_pct 0.028 at ss_cold (185 s).
 **The top bench stopped at ff_hot with 'timestep too small'** at 3.401 us, as EN rises and the
 core's new enable gates, the mux's decode and the bias switch together (the copy before the mode
 ran through: -7.0 % at ff_hot, 323 s, schematic core). Scratch runs of the deck to 6 us: with a
-step of at most 10 ns in place of 20 ns, or with reltol 1e-4 in place of 1e-3, it ran through.
-Fix: top.sp's step limit 10 ns.
+step of at most 10 ns in place of 20 ns, or with reltol 1e-4 in place of 1e-3, it ran through
+(the same stop is the one that the logic's 5 ns output edges had cleared on the channel before
+the mode; section Simulation). Fix: breakpoints at most 9 ns apart through the register writes and
+the channel's start (0 to 7 us), as in cap_case.inc, with the 20 ns step limit kept after them
+(a 10 ns limit throughout would about double the run).
 
 **The off OTA left the sensor node's capacitance to chance.** With ENH low the first cut of
 integ_ota's power-down let TAIL, FA and FB float; the input pair's gate capacitance on SUM (about
