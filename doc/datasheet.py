@@ -229,8 +229,9 @@ def folder_of(where):
 
 def bench_view(run, name, bench, bench_cfg):
     """The view of a bench's runs, from the cells that each run simulated (cells.spice), or, for
-    a command bench, from its name."""
-    if bench_cfg is None or "command" in bench_cfg:
+    a command bench that runs no whole-channel decks of its own (COMMAND_VIEWS), from its name."""
+    if bench_cfg is None or "command" in bench_cfg and bench in COMMAND_VIEWS or \
+            "command" in bench_cfg and not bench_cfg.get("cell"):
         if bench not in COMMAND_VIEWS:
             raise DatasheetError(f"bench {bench}: a command bench whose view the datasheet does "
                                  "not know (COMMAND_VIEWS)")
@@ -374,7 +375,7 @@ def build_rows(config, run, report, values, pending, corner_names):
                                      f"no figure at {corner}")
             else:
                 cells[corner] = "no figure"
-        if bench_cfg is None or "command" in bench_cfg:
+        if bench_cfg is None or "command" in bench_cfg and bench in COMMAND_VIEWS:
             view = COMMAND_VIEWS.get(bench, "-") if not found else bench_view(run, "", bench, None)
         elif found:
             views.setdefault(bench, bench_view(run, config["name"], bench, bench_cfg))

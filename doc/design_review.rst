@@ -1,14 +1,18 @@
 Design review table
 ===================
 
-Each finding of the reviews of the channel's plan (R1..R11) and of its first cuts (R12..R23),
-each case found later (C1..C11, N1..N4), with its failing case, its severity, the fix or the reason for
-none, and the bench, row or test that covers it with its figure now. Severity: *stops* (the
+Each finding of the reviews of the channel's plan (R1..R11), of its first cuts (R12..R23) and
+of the built channel with the capacitive plan (R24..R48), each case found later (C1..C14,
+N1..N4), with its failing case, its severity, the fix or the reason for none, and the bench, row
+or test that covers it with its figure now. Severity: *stops* (the
 channel does not work), *row* (a row of the specification fails), *budget* (a budget line is over,
 no row fails through it alone), *plan* (a wrong figure or formula in the plan).
 
-Figures are from the sign-off runs of this tree (``signoff run`` on signoff/jujora.toml,
-signoff/mirror.toml and signoff/osc_core.toml, a clean clone through .ci/run, 2026-12-23), given
+Figures are from sign-off runs (``signoff run`` on signoff/jujora.toml, signoff/mirror.toml and
+signoff/osc_core.toml, a clean clone through .ci/run): those of R1..R23, C1..C11 and N1..N4 from
+the run of 3473722, before the capacitive mode, the comparator's second pair and the core's
+redrawing, and not updated since; those of R24..R48 and C12..C14 from the clean-clone run of
+74458d3 (60 minutes, with time-outs: where a figure is missing the row says so). They are given
 as tt / ss_cold / ff_hot where a row runs at the three corners. "Extracted": the bench simulated
 the drawn mirror and oscillator core from their extracted layouts, the rest from schematics;
 "schematic": the bench holds neither drawn block. "Pending" means that the row stands in
@@ -205,6 +209,137 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        count's one-clock quantisation.
      - row function_all (``top``)
      - +4.8 / +15.6 / -6.3 %, extracted
+   * - R24
+     - The drawn core's blocks were judged on schematics with no wiring (integ_loop, dump_loop,
+       integrator_gain, the comparator bench); lumped into the old comparator, its wiring put
+       comparator_delay_slope at 8.46 / 10.24 / 10.39 ns.
+     - row
+     - layout/wiring.py (``make wiring``) carries the extracted core's capacitors onto each leaf
+       bench's copy of its block (build/wiring/); the comparator, integ_loop and dump_loop
+       benches include them. With the drawn wiring the comparator's delay falls with the ramp's
+       slope: comparator_delay_slope is over its row (pending, see R31).
+     - project rows comparator_delay_slope, integrator_stability, integrator_gain,
+       dump_stability (drawn wiring)
+     - 19.7 / 15.3 / 28 ns (pending); 64.7 / 65.6 / 63.6 deg;
+       65.5 / 66.5 / 63.7 dB; 77.2 / 65.4 / 79.1 deg
+   * - R25
+     - The model is checked at a point it was fitted at; its fault moves only the transistor side.
+     - row
+     - Not built yet: block runs off the check points, a trim-agreement row and a fault inside a
+       block (pending model_predicts).
+     - pending model_predicts
+     - model_agreement 0.0713 / 0.0649 / 0.0445 % (fitted point)
+   * - R26
+     - The 'tool:' row view_label is not a fault of the tool.
+     - minor
+     - Not changed yet (pending view_label).
+     - pending view_label
+     - not a figure
+   * - R27
+     - The stretch figure at 100 Ohm is a reading that the counter never gives.
+     - minor
+     - Not changed yet (pending stretch_status).
+     - pending stretch_status, stretch_100ohm
+     - 38.1 / 27.7 / 27.8 % (model, extrapolated)
+   * - R28
+     - Crossings report views typed in by hand and name no run.
+     - minor
+     - Not changed yet (pending crossings_views).
+     - pending crossings_views
+     - not a figure
+   * - R29
+     - Source files open with summaries; model_bench.py and flow/run.sh print nothing until they
+       end.
+     - minor
+     - Not changed yet (pending source_headers); the files written since open with a title.
+     - pending source_headers
+     - not a figure
+   * - R30
+     - The start-up case with the pass gate high never starts high.
+     - row
+     - Not changed yet (pending startup_gate_high_case).
+     - pending startup_gate_high_case; project row startup_gate_high
+     - 32.4 / 37.1 / 13.2 us (the case as it stands)
+   * - R31
+     - The comparator is three linear stages, a push-pull stage and two current-limited
+       inverters, not the two-stage comparator of the specification.
+     - row
+     - Three two-stage attempts (an input stage of the two pairs into diode loads, a second stage
+       with the hysteresis, inverters as buffers) gave 78.95, 57.95 and 41.5 ns of
+       comparator_delay_slope at tt with a 20 fF wire estimate; the comparator kept is the
+       three-stage one with a second pair (SP, SN) on its own tail, which meets the row with the
+       estimate (schematic) but not with the drawn wiring. Open (pending
+       comparator_two_stage, jujora:spec:comparator_delay_slope).
+     - project rows comparator_delay_slope, comparator_hysteresis, comparator_current,
+       comparator_powerdown (drawn wiring)
+     - 19.7 / 15.3 / 28 ns (pending); 0.91 / 0.86 / 0.97 mV;
+       67 / 38.6 / 96.5 uA; 3.49 / 2.5 / 5.35 nA
+   * - R32 .. R37
+     - The pass device's substrate current, the V2I boost over mismatch, the pad clamps, the
+       ammeters in the channel, the V2I OTA's wire estimates, lshift_up with VDDD absent.
+     - row
+     - Not built yet (pending pass_device_cascode, v2i_boost_mismatch, pad_esd_2kv,
+       channel_ammeters, v2i_ota_wire_estimates, lshift_up_vddd_absent).
+     - row trim_error, leakage (as they stand)
+     - trim 0.372 / 0.320 / no figure (ff_hot ran out of its 10-minute time-out) %; leakage 0.056 nA
+   * - R38
+     - The comparator bench's operating point converged only through the transient fallback.
+     - minor
+     - The hysteresis state as .nodeset and a fresh operating point for each sweep; itl2 = 400
+       carries the DC sweeps through the snap.
+     - project row comparator_hysteresis (``comparator``)
+     - 0.91 / 0.86 / 0.97 mV
+   * - R39
+     - A floating sensor in the integrator's feedback leaves a 1/Cs term (first capacitive plan).
+     - plan
+     - The sensor grounded on CS and charged by the steered mirror outputs, the integrator off
+       (cir/mode_sw.sp in osc_core).
+     - project rows cap_trim_error, cap_trim_error_mismatch (``cap_trim``)
+     - 0.156 / 0.188 / 0.306 %; 0.14 .. 0.159 % over 5 samples
+   * - R40
+     - The reference reading keeps R mode's offset.
+     - plan
+     - CTRL.REF reads RREF in R mode as a self-test of the slope only; the two-point trim stays.
+     - logic bench (REF cases)
+     - failures 0
+   * - R41
+     - RREF of rppd alone moves T 2.1 % from -40 to 85 C.
+     - row
+     - RREF = rppd 36.2 um with rhigh 4 x 1.7 um in series (10.000 kOhm at tt, 0.21 % over
+       -40..85 C, schematic).
+     - project rows cap_temperature_drift, cap_temperature_drift_10p
+     - 0.271 / 0.378 / 0.141 %; 0.878 / 1.02 / 0.725 %
+   * - R42
+     - The grounded node has the wrong loop sign: every capacitive conversion would end no_osc.
+     - stops
+     - A static crossbar of ISRC and ISNK at latch_steer's inputs in C mode (cir/mode_sw.sp); its
+       planted fault (crossbar left straight) fails cap_periods.
+     - project rows cap_periods, cap_function_tt, cap_function_all; fault
+       mode_crossbar_straight
+     - 0 / 0 / 0 sensors without a period; no figure (the bench ran out of its 15-minute time-out at the three corners; +0.67 % at tt in a scratch run of this tree)
+   * - R43
+     - The start-state short holds the latch, and RUN needs the integrator's bias.
+     - stops
+     - RUN's detector on IBD (on in both modes), Cint's short only in R mode, CBD emptied on a
+       MODEH change (a return to R mode goes through the start state).
+     - project row cap_mode_change (``cap_mode``, R to C and back)
+     - no figure at tt (time-out; 0.0074 % in a scratch run) / 0.0179 / 0.0030 %
+   * - R44
+     - A switch that carries Im sits inside the thresholds.
+     - row
+     - A force T-switch SUM to CS (its middle at DUMP when open) and a sense switch CS to RAMP
+       that carries no current; SUMC (the comparators' SN) at VCM in C mode.
+     - project rows cap_supply_sensitivity, cap_supply_sensitivity_10p
+     - 0.0167 / 0.0163 / 0.049 %; 0.0886 / 0.109 / 0.0787 %
+   * - R45 .. R48
+     - A shorted sensor read as valid, the channel's 71 uA with EN low, wire estimates beyond the
+       V2I, a bench gate code and the bias-up detectors.
+     - row
+     - Not built yet (pending shorted_sensor_status, powerdown_current,
+       wire_estimates_beyond_v2i, bias_detector_reset).
+     - pending shorted_sensor_status, powerdown_current, wire_estimates_beyond_v2i,
+       bias_detector_reset
+     - not measured
    * - C1
      - A 1 ms EN drop during a 2.5 ms conversion: OSC stops and restarts inside the 2 ms
        watchdog, and a counter without EN gives a 17 kOhm reading with good status; without a
@@ -337,3 +472,32 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - The start-up benches run at 1e-4 and raise EN 1 us after the ramp.
      - row startup and its two project rows
      - 32.8 / 37.5 / 13.3 us (each of the three cases), extracted
+   * - C12
+     - The top bench stopped at ff_hot with 'timestep too small' as EN first rose (3.401 us), once
+       the logic had its mode and reference outputs: ngspice rejected a step across a logic
+       event, and d_cosim cannot step back.
+     - stops
+     - The logic's output bridges with 5 ns edges in place of 2 ns; with the capacitive mode's
+       gates the stop came back, and breakpoints at most 9 ns apart through the writes and the
+       start (0 to 7 us) cleared it (scratch runs at ss_cold and ff_hot).
+     - rows function_tt, function_all (``top``)
+     - no figure (top ran out of its time-out at the three corners; +3.6 / +14.0 / -7.7 % in scratch runs of this tree)
+   * - C13
+     - The shorted-CS conversions (2 ms to the watchdog) took 660 s at a 20 ns step, and at a
+       200 ns step stopped with a time reversal in the Icarus shim at the register writes.
+     - budget
+     - Breakpoints at most 9 ns apart through the writes and the start (0 to 7 us), 500 ns
+       steps after; each conversion stops once its counts are read.
+     - project row cap_bad_inputs (``cap_bad_inputs``)
+     - n_good 0 / 0 / 0
+   * - C14
+     - The capacitive benches add about 100 minutes of runs to the channel's sign-off (the open
+       CS's conversion alone 6.5 minutes at tt, its 3.7 us periods about 25 reversals of the whole
+       channel): the clean-clone CI runs over its 30 minutes.
+     - budget
+     - None yet: ngspice's abstol 1e-12 and chgtol 1e-14 stopped the runs at node vdd, and reltol
+       1e-3 stopped the start-up benches at the first trip. In that run top, trim at ff_hot and
+       the capacitive conversions ran out of their time-outs (10 and 15 minutes), since raised to
+       20 and 30 minutes (a simulator limit, no gate).
+     - the CI run
+     - 60 minutes (clean clone of 74458d3, a helper's runs beside it for its first 10 minutes)

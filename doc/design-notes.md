@@ -568,6 +568,24 @@ each a few hundred ns of steps of tens of ps through the comparators and the lat
 at tt with the machine shared (schematic core) against 3.9 for the 10 pF sensor. abstol = 1e-12 and chgtol = 1e-14
 (which halved the core bench) stopped it with 'timestep too small' at node vdd.
 
+
+**The first clean-clone run of the capacitive mode (74458d3) ran 60 minutes and left figures out.**
+With the capacitive benches beside the resistive ones (and a helper's runs for its first ten
+minutes) top at the three corners, trim at ff_hot, cap_function at the three corners and cap_mode
+at tt ran out of their time-outs (10 and 15 minutes): those are now 20 minutes (top, trim) and
+30 (cap_function, cap_mode), a simulator limit and no gate. The operating point of the whole
+channel in R mode did not converge in 3 of trim's 5 mismatch samples and in 1 of tempco's (gmin
+stepping, source stepping and the transient fallback failed, 'trouble with node vdd'); the same
+seeds had run before the mode's switches, the comparator's second pair and the redrawn core
+(which also change what each seed draws). Scratch runs of the failing trim sample at 100 kOhm
+with .nodeset or .ic of the comparators' states, itl1 = 1000, 50 gmin and source steps, no .ic,
+a .nodeset of CS and the T-switch's middle, or 1 GOhm from CS to VSS each failed the same way:
+not yet diagnosed, and the two rows stand in signoff/pending. cap_temperature_drift_10p read
+0.878 / 1.018 / 0.725 % on the extracted core, over its 1 % at ss_cold (pending). The planted
+crossbar fault patched only the schematic while the benches simulate the extracted core, and
+signoff refused the copy (its extraction no longer matched): its [[fault]] now draws and extracts
+the copy's core again (a scratch run of the patched copy: cap_periods 4 at tt).
+
 ## Model
 
 The model (model/jujora_model.py) takes its parameters from block runs at each corner and is held
