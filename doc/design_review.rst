@@ -500,4 +500,4 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        the capacitive conversions ran out of their time-outs (10 and 15 minutes), since raised to
        20 and 30 minutes (a simulator limit, no gate).
      - the CI run
-     - 60 minutes (clean clone of 74458d3, a helper's runs beside it for its first 10 minutes)
+     - 60 minutes (clean clone of 74458d3, other simulations beside it for its first 10 minutes)

@@ -570,7 +570,7 @@ at tt with the machine shared (schematic core) against 3.9 for the 10 pF sensor.
 
 
 **The first clean-clone run of the capacitive mode (74458d3) ran 60 minutes and left figures out.**
-With the capacitive benches beside the resistive ones (and a helper's runs for its first ten
+With the capacitive benches beside the resistive ones (and other simulations for its first ten
 minutes) top at the three corners, trim at ff_hot, cap_function at the three corners and cap_mode
 at tt ran out of their time-outs (10 and 15 minutes): those are now 20 minutes (top, trim) and
 30 (cap_function, cap_mode), a simulator limit and no gate. The operating point of the whole
@@ -777,7 +777,7 @@ REF alone selects RREF in R mode (the reference reading). T = 2 (Cs + Cp) dV RRE
 Figures (whole channel as transistors, the mirror extracted, the oscillator core from its
 schematic, cir/comparator.sp as the stand-in with its SP SN ports unconnected: the drawn core is
 still the R-mode one; `signoff sim` on a copy of signoff/jujora.toml whose osc_core cell has no
-layout; run times with the machine shared by other helpers' runs, two of these at a time):
+layout; run times with the machine shared by other runs, two of these at a time):
 
 | row | figure | tt | ss_cold | ff_hot | run time a corner |
 |---|---|---|---|---|---|
