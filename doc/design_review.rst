@@ -232,8 +232,10 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
    * - R26
      - The 'tool:' row view_label is not a fault of the tool.
      - minor
-     - Not changed yet (pending view_label).
-     - pending view_label
+     - The row is out of signoff/pending: signoff names a bench 'schematic' when any cell in it
+       runs from SPICE, which the whole-channel benches do (mux4, v2i, bias, level shifters); the
+       README's and the datasheet's legend says what each view means, read from each run's cells.
+     - the README's legend of views
      - not a figure
    * - R27
      - The stretch figure at 100 Ohm is a reading that the counter never gives.
