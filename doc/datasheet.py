@@ -61,8 +61,8 @@ CHANNEL_PINS = [
     ("VDDD", "supply", "logic supply, 1.08 to 1.32 V: the counter and the low side of the level "
                        "shifters"),
     ("VSS", "supply", "ground"),
-    ("IN0", "analog", "sensor pad 0: the sensor from the pad to VSS, 1 kOhm to 1 MOhm; the "
-                      "selected pad is held at VREF"),
+    ("IN0", "analog", "sensor pad 0: the sensor from the pad to VSS, 1 kOhm to 1 MOhm, with at "
+                      "most 20 pF at the pad; the selected pad is held at VREF"),
     ("IN1", "analog", "sensor pad 1, as IN0"),
     ("IN2", "analog", "sensor pad 2, as IN0"),
     ("IN3", "analog", "sensor pad 3, as IN0"),
@@ -108,8 +108,9 @@ COUNTER_PORTS = {
     "rst_n": "asynchronous reset, active low",
     "start": "starts a conversion when sampled high while not busy (seen low between two "
              "conversions)",
-    "gate": "gate time after its settling wait: 00 = 25 us after 50 us (benches), 01 = 2.5 ms, "
-            "10 = 25 ms, 11 = 250 ms, each after 0.5 ms",
+    "gate": "gate time after its settling wait: 00 = 25 us after a 50 us wait: a test code, "
+            "shorter than the settling after a change of channel, mode or reference; never for "
+            "readings; 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms",
     "en": "channel enable; low while busy ends the conversion with status no_osc",
     "sel_req": "requested channel, taken into `sel` while not busy",
     "mode_req": "requested mode (1 capacitive), taken into `mode` with `sel_req` while not busy",
@@ -823,7 +824,8 @@ def datasheet_md(ctx, root):
           f"{tt.get('process')}, VDD {tt.get('vdd'):g} V, {tt.get('temp'):g} C"
           + (f", VDDD {vddd:g} V" if vddd else "") + "; VREF 0.2 V, VH 1.3 V, VL 0.8 V, "
           "VCM 1.05 V (each through 1 to 10 kOhm from the bench); CLK 10 MHz; the sensor with "
-          "20 pF at its pad; EN high. Where a row names other conditions (the sensor's resistance, "
+          "at most 20 pF at its pad (package, ESD and cable); more capacitance there lowers the "
+          "V2I loop's phase margin below the v2i_stability limit; EN high. Where a row names other conditions (the sensor's resistance, "
           "a supply or temperature sweep), its text says so.", "",
           "The corners that every row is held at unless it names fewer:", "",
           "| corner | MOS | VDD (V) | temperature (C) | resistors, capacitors | VDDD (V) |",

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the reviews of the channel's plan (R1..R11), of its first cuts (R12..R23) and
-of the built channel with the capacitive plan (R24..R48), each case found later (C1..C14,
+of the built channel with the capacitive plan (R24..R48), each case found later (C1..C15,
 N1..N4), with its failing case, its severity, the fix or the reason for none, and the bench, row
 or test that covers it with its figure now. Severity: *stops* (the
 channel does not work), *row* (a row of the specification fails), *budget* (a budget line is over,
@@ -335,7 +335,7 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - 0.0167 / 0.0163 / 0.049 %; 0.0886 / 0.109 / 0.0787 %
    * - R45 .. R48
      - A shorted sensor read as valid, the channel's 71 uA with EN low, wire estimates beyond the
-       V2I, a bench gate code and the bias-up detectors.
+       V2I, and the bias-up detectors (R48's gate code: C15).
      - row
      - Not built yet (pending shorted_sensor_status, powerdown_current,
        wire_estimates_beyond_v2i, bias_detector_reset).
@@ -503,3 +503,9 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        20 and 30 minutes (a simulator limit, no gate).
      - the CI run
      - 60 minutes (clean clone of 74458d3, other simulations beside it for its first 10 minutes)
+   * - C15
+     - Pad capacitance above 20 pF not excluded; gate code 00 not named a test code.
+     - row
+     - Bounded at 20 pF in the datasheet; code 00 named a test code, never for readings.
+     - row v2i_stability (20 pF at the pad)
+     - 69.1 / 73.85 / 63.37 deg, extracted (mirror), run of 3473722

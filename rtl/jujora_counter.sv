@@ -12,7 +12,9 @@
 //             be seen low between two conversions, so a level held high gives one conversion
 //             (out of reset it counts as seen low)
 //   gate      gate time and settling wait, held while busy: 00 = 25 us (250 CLK) after a 50 us
-//             wait, for benches; 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after a 0.5 ms wait
+//             wait, a test code shorter than the settling after a change of channel, mode or
+//             reference, never for readings; 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after a
+//             0.5 ms wait
 //   en        channel enable, synchronous to clk; en low while busy ends the conversion at once
 //             with status no_osc
 //   sel_req   requested channel; taken into sel only while not busy
@@ -41,7 +43,7 @@
 //      mode or ref switches the core's mode or the mux's RREF); while en is low the wait is held
 //      at its start. Its length comes from the gate code held at start, the way the
 //      25 us gate stands beside the long gates (design review R14): 500 CLK (50 us) with gate
-//      code 00, for benches; 5000 CLK (0.5 ms) with the others. It counts from the last channel
+//      code 00, a test code; 5000 CLK (0.5 ms) with the others. It counts from the last channel
 //      change or rise of en, so a start after that long begins at once; otherwise the conversion
 //      waits until it has run out.
 //   3. The first period is dropped: the first rising edge after the wait only arms, and counting

@@ -21,8 +21,10 @@
 //                        ignored, not queued; a conversion started with EN low ends at once
 //                        with no_osc
 //        [5:4]  CHAN     requested channel, IN0..IN3; the counter takes it into SEL while not busy
-//        [9:8]  GATE     gate code for the next START: 00 = 25 us after a 50 us settling wait
-//                        (benches), 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms
+//        [9:8]  GATE     gate code for the next START: 00 = 25 us after a 50 us settling wait,
+//                        a test code shorter than the settling after a change of channel, mode
+//                        or reference, never for readings; 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms,
+//                        each after 0.5 ms
 //        [12]   MODE     requested mode, 0 resistive, 1 capacitive (the capacitive sensor on CS)
 //        [13]   REF      1: read the on-chip reference resistor RREF in place of the selected
 //                        input. The counter takes CHAN, MODE and REF together while not busy;

@@ -165,7 +165,7 @@ asynchronous OSC_D into its synchroniser) and hold slack +0.10 ns, in about 2.7 
 
 | address | register | access | fields (reset value 0 throughout) |
 |---|---|---|---|
-| 0x00 | CTRL | read/write | [0] EN; [1] START (write 1 to begin a conversion, reads 0, ignored while busy); [5:4] CHAN; [9:8] GATE: 00 = 25 us after a 50 us wait (benches), 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms; [12] MODE: 0 resistive, 1 capacitive; [13] REF: 1 = read the on-chip reference resistor RREF in place of the selected input |
+| 0x00 | CTRL | read/write | [0] EN; [1] START (write 1 to begin a conversion, reads 0, ignored while busy); [5:4] CHAN; [9:8] GATE: 00 = 25 us after a 50 us wait: a test code, shorter than the settling after a change of channel, mode or reference; never for readings; 01 = 2.5 ms, 10 = 25 ms, 11 = 250 ms, each after 0.5 ms; [12] MODE: 0 resistive, 1 capacitive; [13] REF: 1 = read the on-chip reference resistor RREF in place of the selected input |
 | 0x04 | STATUS | read-only | [0] BUSY; [1] DONE; [3:2] CODE: 00 ok, 01 no_osc, 10 over_range, 11 overflow; [5:4] SEL, the held channel; [6] MODE and [7] REF, held with it |
 | 0x08 | N_PER | read-only | [19:0] whole OSC periods counted |
 | 0x0C | N_CLK | read-only | [23:0] CLK periods over them (both held from DONE to the next START) |
