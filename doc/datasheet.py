@@ -418,6 +418,8 @@ def status_text(spec, item, has_figure, is_pending):
     if item["status"] == "fail":
         word = "**missed**" if has_figure else "**no figure**"
         return word + (", pending" if is_pending else "") + stretch
+    if item["status"] == "error":
+        return "**error**: a run gave no value" + (", pending" if is_pending else "") + stretch
     return item["status"] + stretch
 
 
@@ -634,8 +636,13 @@ def make(args):
     trims = {c: read_trim(run, channel["name"], c) for c in corners}
     sample_dirs = sorted((run / channel["name"] / "spec" / "trim").glob("*_sample_*"),
                          key=lambda p: (p.name.split("_sample_")[0], int(p.name.rsplit("_", 1)[1])))
-    samples = [(p.name.replace("_sample_", " sample "), read_trim(run, channel["name"], p.name))
-               for p in sample_dirs]
+    # a sample whose run gave the trim rows no figure (its operating point failed, say) is not read
+    found = {where for row in rows if row["spec"]["figure"] == "trim.err_max_pct"
+             for where, _ in row["found"]}
+    names = [(p.name.replace("_sample_", " sample "), p.name) for p in sample_dirs]
+    samples = [(name, read_trim(run, channel["name"], folder))
+               for name, folder in names if name in found]
+    no_samples = [name for name, _ in names if name not in found]
     for row in rows:       # the trim rows' figures are the errors read here: both must agree
         if row["spec"]["figure"] == "trim.err_max_pct":
             for where, value in row["found"]:
@@ -681,6 +688,7 @@ def make(args):
         "n_compared": sum(n for _, n in compared),
         "channel": channel, "corners": corners, "rows": rows, "blocks": blocks,
         "block_rows": block_rows, "reports": reports, "trims": trims, "samples": samples,
+        "no_samples": no_samples,
         "models": models, "has_model": has_model, "trim_view": trim_view, "pictures": pictures,
     }
     outputs[doc / "datasheet.md"] = datasheet_md(ctx, Path("."))
@@ -909,6 +917,7 @@ def curves_md(ctx):
         p = t["periods"]
         L.append(f"| {name} | " + " | ".join(fmt(p[r] * 1e6) for r in TRIM_R)
                  + f" | {fmt(t['err'][1e4], True)} | {fmt(t['err'][1e5], True)} |")
+    L += [f"| {name} | no figure: the run gave none | | | | | |" for name in ctx["no_samples"]]
     if ctx["has_model"]:
         L += ["", "The model at the decades (`model_curves.csv`; conversion time with gate code "
               "11, 250 ms):", "",

@@ -12,7 +12,8 @@ Figures are from sign-off runs (``signoff run`` on signoff/jujora.toml, signoff/
 signoff/osc_core.toml, a clean clone through .ci/run): those of R1..R23, C1..C11 and N1..N4 from
 the run of 3473722, before the capacitive mode, the comparator's second pair and the core's
 redrawing, and not updated since; those of R24..R48 and C12..C14 from the clean-clone run of
-74458d3 (60 minutes, with time-outs: where a figure is missing the row says so). They are given
+74458d3 (60 minutes, with time-outs: where a figure is missing the row says so); that of C15
+from the clean-clone run of 64e1027 (109 minutes), which also made the README's results table. They are given
 as tt / ss_cold / ff_hot where a row runs at the three corners. "Extracted": the bench simulated
 the drawn mirror and oscillator core from their extracted layouts, the rest from schematics;
 "schematic": the bench holds neither drawn block. "Pending" means that the row stands in
@@ -500,12 +501,13 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - None yet: ngspice's abstol 1e-12 and chgtol 1e-14 stopped the runs at node vdd, and reltol
        1e-3 stopped the start-up benches at the first trip. In that run top, trim at ff_hot and
        the capacitive conversions ran out of their time-outs (10 and 15 minutes), since raised to
-       20 and 30 minutes (a simulator limit, no gate).
+       20 and 30 minutes, then all times three (patience 3) when a machine of 2.0 GHz cores ran
+       tempco, the start-up benches and the core bench out of them (a simulator limit, no gate).
      - the CI run
-     - 60 minutes (clean clone of 74458d3, other simulations beside it for its first 10 minutes)
+     - 109 minutes (clean clone of 64e1027, 8 cores of 2.0 GHz)
    * - C15
      - Pad capacitance above 20 pF not excluded; gate code 00 not named a test code.
      - row
      - Bounded at 20 pF in the datasheet; code 00 named a test code, never for readings.
      - row v2i_stability (20 pF at the pad)
-     - 69.1 / 73.85 / 63.37 deg, extracted (mirror), run of 3473722
+     - 69.09 / 73.84 / 63.36 deg, extracted (mirror), run of 64e1027

@@ -128,6 +128,14 @@ class TrimError(MadeUpRun):
         with self.assertRaisesRegex(datasheet.DatasheetError, "periods.txt gives 0.52"):
             self.make()
 
+    def test_sample_that_gave_no_figure_is_named_not_read(self):
+        # a third sample whose operating point failed: a period missing, no line in values.csv
+        trim = self.run / "chan/spec/trim"
+        shutil.copytree(trim / "tt_sample_2", trim / "tt_sample_3")
+        self.edit("chan/spec/trim/tt_sample_3/periods.txt", "t1e5 5.040000E-05", "t1e5 ")
+        self.assertIn("| tt sample 3 | no figure: the run gave none | | | | | |",
+                      self.lines("doc/datasheet.md"))
+
 
 class Outputs(MadeUpRun):
     def test_writes_the_datasheet_plots_and_table(self):
