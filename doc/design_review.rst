@@ -13,8 +13,8 @@ signoff/osc_core.toml, a clean clone through .ci/run): those of R1..R23, C1..C11
 the run of 3473722, before the capacitive mode, the comparator's second pair and the core's
 redrawing, and not updated since; those of R24..R48 and C12..C14 from the clean-clone run of
 74458d3 (60 minutes, with time-outs: where a figure is missing the row says so); that of C15
-from the clean-clone run of 64e1027 (109 minutes), which also made the README's results table. They are given
-as tt / ss_cold / ff_hot where a row runs at the three corners. "Extracted": the bench simulated
+from the clean-clone run of 64e1027 (109 minutes), which also made the README's results table.
+They are given as tt / ss_cold / ff_hot where a row runs at the three corners. "Extracted": the bench simulated
 the drawn mirror and oscillator core from their extracted layouts, the rest from schematics;
 "schematic": the bench holds neither drawn block. "Pending" means that the row stands in
 ``signoff/pending`` with that figure.
