@@ -3,9 +3,9 @@
 #   make convert   the main job: the drawn blocks extracted, then the whole channel as transistors
 #                  converts a 10 kOhm sensor at the typical corner, its logic acting through
 #                  d_cosim; prints r_err_pct
-#   make test      everything CI runs: the Python tests (measurement, model, datasheet), then
-#                  `signoff run` on each configuration in signoff/ (its logic row runs the logic's
-#                  Icarus benches)
+#   make test      everything CI runs: the Python tests (measurement, model, datasheet), the
+#                  latch-up distance of the drawn blocks, then `signoff run` on each configuration
+#                  in signoff/ (its logic row runs the logic's Icarus benches)
 #   make rtl       the counter, and the logic with the top bench's microcontroller, compiled for
 #                  Icarus and d_cosim (build/rtl/)
 #   make logic-bench  the logic's self-checking benches and reset tests in Icarus (the counter's
@@ -13,6 +13,8 @@
 #   make flow      jujora_digital through the stock OpenROAD flow (flow/run.sh, 2 cores, about
 #                  3 minutes; build/flow/); prints violations, setup and hold slack
 #   make layout    the drawn blocks: each layout/CELL.tcl run in Magic writes build/layout/CELL.gds
+#   make latchup   each drawn block's N+ within 20 um of a p-tie in every part (LU.b), measured by
+#                  layout/latchup.py in KLayout; fails on any part beyond, printed with its place
 #   make extract   the drawn blocks extracted (build/extracted/CELL.merged.spice) for the channel
 #   make wiring    the drawn core's wiring capacitance for its blocks' leaf benches
 #                  (build/wiring/, from the extraction by layout/wiring.py)
@@ -29,7 +31,7 @@ VVP ?= vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl layout extract wiring pngs convert test test-measure test-rtl logic-bench flow signoff crossings datasheet clean
+.PHONY: all rtl layout latchup extract wiring pngs convert test test-measure test-rtl logic-bench flow signoff crossings datasheet clean
 
 all: rtl
 
@@ -61,6 +63,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
 
+# LU.b measured part by part: the kit's deck, which the sign-off's drc runs, flags only an N+
+# region that nowhere comes within 20 um of a p-tie
+latchup: layout
+	for c in $(LAYOUT_CELLS); do klayout -b -r layout/latchup.py -rd gds=build/layout/$$c.gds \
+	  -rd cell=$$c || exit 1; done
+
 # Magic's extraction of each drawn block (through signoff, with its LVS), its fingers merged:
 # build/extracted/CELL.merged.spice, which the whole-channel configuration simulates
 extract: layout
@@ -87,7 +95,7 @@ pngs: layout
 convert: rtl extract
 	signoff sim signoff/jujora.toml top --corner tt
 
-test: test-measure signoff
+test: test-measure latchup signoff
 
 test-measure:
 	$(PYTHON) -m unittest discover -s tests -v

@@ -35,11 +35,12 @@
 * deck probing ISNK), within the counter's 500 us wait; at ff_hot that bench stopped with
 * 'timestep too small' at node VREF (schematic, three variants of the enlarged units), not yet measured.
 * Units are separate instances, never m=, so that each draws its own mismatch.
-* Drawn (layout/mirror.tcl, 299 x 377 um): the PMOS units as 96 slices of four 25 um fingers in
+* Drawn (layout/mirror.tcl, 299 x 380 um): the PMOS units as 96 slices of four 25 um fingers in
 * eight rows, the two output units' slices in the middle of every row, S and K crossed from row to
-* row (common centroid), dummies at the row ends and n-ties between the rows; the NMOS pair
-* interdigitated A B B A B A A B. Extracted (signoff/mirror.toml, `mirror` bench): bow 0.0015 /
-* 0.0022 / 0.0074 % at tt / ss_cold / ff_hot.
+* row (common centroid), dummies at the row ends and n-ties between the rows; the NMOS pair in
+* four rows of 20 um fingers, each interdigitated A B B A B A A B, p-ties between the rows.
+* Extracted (signoff/mirror.toml, `mirror` bench): bow 0.0014 / 0.0022 / 0.0074 % at tt / ss_cold
+* / ff_hot.
 * Headroom: DRAIN sits at VDD - Vsg - Vsg(cascode), about 1.0 V at 2.7 V and 200 uA (schematic,
 * tt); the pass device needs only to carry the current there, the V2I loop sets its source.
 * Budget: ratio bow <= 0.15 % (10 k, 100 k against the 1 k - 1 M line), ratio mismatch
@@ -59,8 +60,9 @@ XC D C X X sg13_hv_pmos w=100u l=1u ng=4
 
 * One NMOS unit, the same in mirror image.
 .subckt mirror_nunit G C D X VSS
-* 640/9 = 71 W/L, 5760 um2: weak inversion at 20 uA; 80 um fingers, as drawn
-XM X G VSS VSS sg13_hv_nmos w=640u l=9u ng=8
+* 640/9 = 71 W/L, 5760 um2: weak inversion at 20 uA; 20 um fingers, as drawn (in four rows with
+* p-ties between them: no part of the N+ over 20 um from a tie, LU.b)
+XM X G VSS VSS sg13_hv_nmos w=640u l=9u ng=32
 * cascode: 20/1, small: its drain junction at the output leaks into ISNK (about 40 pA at
 * ff_hot, a fifth of the leakage budget referred to the input); W/L 20 keeps Vgs near 0.9 V
 XC D C X VSS sg13_hv_nmos w=20u l=1u ng=2

@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the reviews of the channel's plan (R1..R11), of its first cuts (R12..R23) and
-of the built channel with the capacitive plan (R24..R48), each case found later (C1..C15,
+of the built channel with the capacitive plan (R24..R48), each case found later (C1..C16,
 N1..N4), with its failing case, its severity, the fix or the reason for none, and the bench, row
 or test that covers it with its figure now. Severity: *stops* (the
 channel does not work), *row* (a row of the specification fails), *budget* (a budget line is over,
@@ -511,3 +511,13 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
      - Bounded at 20 pF in the datasheet; code 00 named a test code, never for readings.
      - row v2i_stability (20 pF at the pad)
      - 69.09 / 73.84 / 63.36 deg, extracted (mirror), run of 64e1027
+   * - C16
+     - The mirror's NMOS pair as 80 um fingers in a ring: the middle 44 um of each finger over
+       20 um from a p-tie (LU.b), three regions at y = -131 um; the kit's deck in drc passed it.
+     - row
+     - Four rows of 20 um fingers with p-tie strips between them, the farthest N+ 11 um from a
+       tie. The kit's deck flags only a region wholly beyond: ``make latchup`` measures each part.
+     - ``make latchup`` (in ``make test``, both drawn blocks); fault
+       mirror_ptie_strips_missing; row mirror_bow
+     - 0 parts beyond in mirror and osc_core, layout; mirror_bow 0.0014 / 0.0022 / 0.0074 %,
+       extracted (mirror), run of signoff/mirror.toml on this layout

@@ -15,8 +15,10 @@
 #   PMOS cascodes: the ten input cascodes as one device (40 x 25 um, its n-well tied to G), the
 #     output cascodes of S and K each in an n-well of its own tied to its source.
 #   NMOS cascodes (10 um fingers) in p-tap rings.
-#   NMOS pair: 2 x 640/9 as one row of sixteen 80 um fingers, drains in the order A B B A B A A B
-#     (A: diode GN, B: output XN, each drain shared by two fingers), a dummy at each end, p-tap ring.
+#   NMOS pair: 2 x 640/9 as four rows of sixteen 20 um fingers, drains in the order A B B A B A A B
+#     in every row (A: diode GN, B: output XN, each drain shared by two fingers), a dummy at each
+#     end of each row, p-tie strips between the rows and a p-tap ring round them (20 um fingers
+#     keep every point of N+ within 20 um of a p-tie, LU.b).
 # Wiring: gate straps and diode links in Metal1/Metal2 as the generator leaves them, horizontal
 # buses in Metal3 over the devices, vertical trunks in Metal4. Ports labelled on Metal3 in the
 # top cell: DRAIN ISRC ISNK VDD VSS.
@@ -47,8 +49,8 @@ mkdev lay_mirror_pdum sg13_hv_pmos w 25 l 5.2 nf 2 guard 0 {*}$common
 mkdev lay_mirror_pcin sg13_hv_pmos w 25 l 1 nf 40 guard 1 {*}$common
 mkdev lay_mirror_pcout sg13_hv_pmos w 25 l 1 nf 4 guard 1 {*}$common
 mkdev lay_mirror_ncas sg13_hv_nmos w 10 l 1 nf 2 guard 1 {*}$common
-mkdev lay_mirror_nrow sg13_hv_nmos w 80 l 9 nf 16 guard 0 {*}$common
-mkdev lay_mirror_ndum sg13_hv_nmos w 80 l 9 nf 2 guard 0 {*}$common
+mkdev lay_mirror_nrow sg13_hv_nmos w 20 l 9 nf 16 guard 0 {*}$common
+mkdev lay_mirror_ndum sg13_hv_nmos w 20 l 9 nf 2 guard 0 {*}$common
 load $top
 
 # place a cell with its origin (the device's centre) at x y
@@ -126,6 +128,15 @@ proc ntie {x0 x1 y} {
     box position [expr {($x0 + $x1) / 2.0}]um ${y}um
     box size 0 0
     sg13g2::draw_contact [expr {$x1 - $x0 - 0.6}] 0 0.07 0.05 0.16 hvnsd hvnsc m1 horz
+}
+
+# the same in p-tap (VSS) for the NMOS pair
+proc ptie {x0 x1 y} {
+    rect hvpsd $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+    rect m1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
+    box position [expr {($x0 + $x1) / 2.0}]um ${y}um
+    box size 0 0
+    sg13g2::draw_contact [expr {$x1 - $x0 - 0.6}] 0 0.07 0.05 0.16 hvpsd hvpsc m1 horz
 }
 
 # --- PMOS mirror array -------------------------------------------------------------------------
@@ -268,44 +279,65 @@ foreach x [list $xni $xno] {
 }
 
 # --- NMOS pair ---------------------------------------------------------------------------------
-set yr -131.0
-place lay_mirror_nrow 0 $yr
+# four rows of sixteen 20 um fingers, p-tie strips between the rows: no part of the N+ lies more
+# than 11 um from a p-tie (LU.b: 20 um; `make latchup`)
+set nnrows 4
+set nrowp 22.0                ;# 20 um fingers, a p-tie strip between rows
+set yrtop -99.5               ;# the top row's centre line; the ring's top side stays at -88.5
 set xnd 85.72
-place lay_mirror_ndum -$xnd $yr
-place lay_mirror_ndum $xnd $yr
 proc nstrip {k} { return [expr {-75.04 + 9.38 * $k}] }
-# drains (odd strips) in the order A B B A B A A B: A (1 7 11 13) diode to GN, B (3 5 9 15) to XN
-for {set k 0} {$k <= 16} {incr k} {
-    set x [nstrip $k]
-    if {$k % 2 == 0} {
-        v2strip $x [expr {$yr + 15}]
-    } elseif {[lsearch {3 5 9 15} $k] >= 0} {
-        v2strip $x [expr {$yr - 15}]
-    } else {
-        diode $x $yr 40.0
+set xnr 97.0
+set xgn [expr {[nstrip 9] + 4.69}]
+for {set r 0} {$r < $nnrows} {incr r} {
+    set ycn [expr {$yrtop - $r * $nrowp}]
+    place lay_mirror_nrow 0 $ycn
+    place lay_mirror_ndum -$xnd $ycn
+    place lay_mirror_ndum $xnd $ycn
+    # drains (odd strips) in the order A B B A B A A B in every row: A (1 7 11 13) diode to GN,
+    # B (3 5 9 15) to XN; sources (even strips) to VSS
+    for {set k 0} {$k <= 16} {incr k} {
+        set x [nstrip $k]
+        if {$k % 2 == 0} {
+            v2strip $x [expr {$ycn + 4}]
+        } elseif {[lsearch {3 5 9 15} $k] >= 0} {
+            v2strip $x [expr {$ycn - 4}]
+        } else {
+            diode $x $ycn 10.0
+        }
+    }
+    dummies [list -$xnd $xnd] {-9.38 0 9.38} $ycn 10.0 [expr {$ycn + 4}]
+    # VSS bus to the ring's sides and the VSS trunk; XN bus to the XN trunk
+    bus [expr {-$xnr - 1.5}] [expr {$xnr + 1.5}] [expr {$ycn + 4}]
+    ringtap -$xnr -1 [expr {$ycn + 4}]
+    ringtap $xnr 1 [expr {$ycn + 4}]
+    via 3 -90.0 [expr {$ycn + 4}]
+    bus [expr {[nstrip 3] - 0.5}] [expr {[nstrip 15] + 0.5}] [expr {$ycn - 4}]
+    via 3 42.0 [expr {$ycn - 4}]
+    # gate straps (GN) of neighbouring rows joined in Metal2 across the p-tie strip
+    if {$r > 0} {
+        foreach k {0 7 15} {
+            set xg [expr {[nstrip $k] + 4.69}]
+            rect m2 [expr {$xg - 0.4}] [expr {$ycn + 10.1}] [expr {$xg + 0.4}] [expr {$ycn + $nrowp - 10.1}]
+        }
     }
 }
-dummies [list -$xnd $xnd] {-9.38 0 9.38} $yr 40.0 [expr {$yr + 15}]
-set xnr 97.0
-ring 0 $yr [expr {2 * $xnr}] 85.0 p
-bus [expr {-$xnr - 1.5}] [expr {$xnr + 1.5}] [expr {$yr + 15}]
-ringtap -$xnr -1 [expr {$yr + 15}]
-ringtap $xnr 1 [expr {$yr + 15}]
-bus [expr {[nstrip 3] - 0.5}] [expr {[nstrip 15] + 0.5}] [expr {$yr - 15}]
-# GN: from the input NMOS cascode's sources to the pair's top gate strap
-set xgn [expr {[nstrip 9] + 4.69}]
-trunk $xgn [expr {$yr + 39.9}] [expr {$yn - 1.5}]
+set ybot [expr {$yrtop - ($nnrows - 1) * $nrowp}]
+# p-tap ring (VSS) round the pair and strips between the rows
+ring 0 [expr {($yrtop + $ybot) / 2.0}] [expr {2 * $xnr}] [expr {$nnrows * $nrowp}] p
+for {set r 1} {$r < $nnrows} {incr r} {
+    ptie -$xnr $xnr [expr {$yrtop - $r * $nrowp + $nrowp / 2.0}]
+}
+# GN: from the input NMOS cascode's sources to the top row's top gate strap
+trunk $xgn [expr {$yrtop + 9.9}] [expr {$yn - 1.5}]
 via 3 $xgn [expr {$yn - 2}]
-via 2 $xgn [expr {$yr + 40.22}]
-via 3 $xgn [expr {$yr + 40.22}]
-# XN: from the output NMOS cascode's sources to the B drains
-trunk 42.0 [expr {$yr - 15.5}] [expr {$yn - 1.5}]
+via 2 $xgn [expr {$yrtop + 10.22}]
+via 3 $xgn [expr {$yrtop + 10.22}]
+# XN: from the output NMOS cascode's sources to the B drains of every row
+trunk 42.0 [expr {$ybot - 4.5}] [expr {$yn - 1.5}]
 via 3 42.0 [expr {$yn - 2}]
-via 3 42.0 [expr {$yr - 15}]
-# VSS: the cascodes' line to the pair's VSS bus
-trunk -90.0 [expr {$yr + 14.5}] [expr {$yvss + 0.5}]
+# VSS: the cascodes' line to every row's VSS bus
+trunk -90.0 [expr {$ybot + 3.5}] [expr {$yvss + 0.5}]
 via 3 -90.0 $yvss
-via 3 -90.0 [expr {$yr + 15}]
 
 # --- ports, on Metal3 in the top cell ---------------------------------------------------------
 proc addport {name x y idx} {
@@ -318,7 +350,7 @@ addport DRAIN [expr {$xcin}] $ydr 1
 addport ISRC $xcs [expr {$yc - 4}] 2
 addport ISNK $xno [expr {$yn + 2}] 3
 addport VDD 0 [expr {$ytop + 6}] 4
-addport VSS 0 [expr {$yr + 15}] 5
+addport VSS 0 [expr {$yrtop + 4}] 5
 
 select top cell
 puts "mirror: bounding box [box values] um"

@@ -140,7 +140,10 @@ The drawn blocks, each in a configuration of its own:
 
 The drawn blocks are the mirror (`layout/mirror.tcl`) and the oscillator core
 (`layout/osc_core.tcl`), each signed off in a configuration of its own (`signoff/mirror.toml`,
-`signoff/osc_core.toml`, kind analog: DRC, LVS and a row on the extracted netlist). Pictures:
+`signoff/osc_core.toml`, kind analog: DRC, LVS and a row on the extracted netlist). The kit's
+deck that the sign-off's DRC runs flags LU.b (N+ within 20 um of a p-tie) only for an N+ region
+that comes nowhere within 20 um of a tie; `make latchup` (`layout/latchup.py` in KLayout, part of
+`make test`) measures every part of both blocks' N+ and fails on any beyond. Pictures:
 `doc/mirror_layout.png`, `doc/osc_core_layout.png`. The blocks at the crossings of supply,
 temperature and process beyond the three corners: `doc/crossings.md` (`make crossings`, outside CI;
 its last run was on the core before the capacitive mode's switches and the comparator's second
@@ -196,8 +199,8 @@ On a fresh clone, two commands do all the set-up:
                       # channel as transistors converts the 10 kOhm sensor at the typical corner,
                       # its logic acting through d_cosim; prints r_err_pct
     .ci/run           # the tests: installs what is missing, then `make test` (the Python tests,
-                      # then `signoff run` on each configuration in signoff/, whose logic row runs
-                      # the logic's Icarus benches)
+                      # the drawn blocks' latch-up distance, then `signoff run` on each
+                      # configuration in signoff/, whose logic row runs the logic's Icarus benches)
 
 While designing, one bench at one corner: `signoff sim signoff/jujora.toml BENCH --corner tt`.
 

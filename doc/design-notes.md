@@ -48,6 +48,15 @@ tap ring broke TGO.f and the tie strips met the ring in 14 M1.b notches (ring di
 Metal1 along the strips); the schematic's wire-estimate capacitors failed LVS as ideal elements
 (taken out of cir/mirror.sp: the drawn mirror's wiring comes from its extraction).
 
+**The NMOS pair's middle lay 42 um from a p-tie (LU.b).** The pair was one row of sixteen 80 um
+fingers in a p-tap ring: the middle 44 um of every finger lay more than 20 um from the ring, three
+regions of N+ at y = -131 um. The sign-off's drc passed it: the kit's deck flags an N+ region only
+where no part of it comes within 20 um of a tie. Fix: the pair as four rows of sixteen 20 um
+fingers (the same A B B A B A A B order in each row, the same 640/9 per device) with p-tie strips
+between the rows, the farthest N+ now 10.5..11 um from a tie; `make latchup` (layout/latchup.py, in
+KLayout, part of `make test`) measures LU.b part by part on both drawn blocks, and a planted fault
+(the strips left out) fails it.
+
 **The extracted mirror bowed 0.36..0.63 % under the simulator's rshunt.** Magic extracts each
 finger as a device, 488 in the mirror; rshunt (1 pA/V from every node to ground, device-internal
 nodes included) then drew about 1.7 nA out of the gate node G, a leakage at the input of the
