@@ -120,23 +120,21 @@ proc ring {cx cy gw gh kind} {
     box size 0 0
     sg13g2::guard_ring $gw $gh $p
 }
-# a horizontal tie strip (n-tap, 0.6 um) from x0 to x1 at y, joining the ring's sides in
-# diffusion and Metal1
-proc ntie {x0 x1 y} {
-    rect hvnsd $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
+# a horizontal tie strip (0.6 um; kind n: n-tap, p: p-tap) from x0 to x1 at y, joining the
+# ring's sides in diffusion and Metal1
+proc tie {kind x0 x1 y} {
+    set d hv${kind}sd
+    rect $d $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
     rect m1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
     box position [expr {($x0 + $x1) / 2.0}]um ${y}um
     box size 0 0
-    sg13g2::draw_contact [expr {$x1 - $x0 - 0.6}] 0 0.07 0.05 0.16 hvnsd hvnsc m1 horz
+    sg13g2::draw_contact [expr {$x1 - $x0 - 0.6}] 0 0.07 0.05 0.16 $d hv${kind}sc m1 horz
 }
-
-# the same in p-tap (VSS) for the NMOS pair
-proc ptie {x0 x1 y} {
-    rect hvpsd $x0 [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
-    rect m1 $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
-    box position [expr {($x0 + $x1) / 2.0}]um ${y}um
-    box size 0 0
-    sg13g2::draw_contact [expr {$x1 - $x0 - 0.6}] 0 0.07 0.05 0.16 hvpsd hvpsc m1 horz
+# a Metal3 rail at y across a ring centred at xc with sides at xc -+ xr, tapped to both sides
+proc rail {xc xr y} {
+    bus [expr {$xc - $xr - 1.5}] [expr {$xc + $xr + 1.5}] $y
+    ringtap [expr {$xc - $xr}] -1 $y
+    ringtap [expr {$xc + $xr}] 1 $y
 }
 
 # --- PMOS mirror array -------------------------------------------------------------------------
@@ -167,9 +165,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
     # dummies: every strip and the gate at VDD
     dummies [list -$xdum $xdum] {-5.58 0 5.58} $yc 12.5 [expr {$yc + 6}]
-    bus [expr {-$xring - 1.5}] [expr {$xring + 1.5}] [expr {$yc + 6}]
-    ringtap -$xring -1 [expr {$yc + 6}]
-    ringtap $xring 1 [expr {$yc + 6}]
+    rail 0 $xring [expr {$yc + 6}]
     bus -17.5 17.5 [expr {$yc - 2}]
     bus -17.5 17.5 [expr {$yc - 6}]
     via 3 -2.79 [expr {$yc - 2}]
@@ -186,7 +182,7 @@ set ytop [expr {($nrows - 1) * $rowp}]
 # n-tap ring (VDD) round the array and strips between the rows
 ring 0 [expr {$ytop / 2.0}] [expr {2 * $xring}] [expr {$ytop + $rowp}] n
 for {set r 1} {$r < $nrows} {incr r} {
-    ntie -$xring $xring [expr {$r * $rowp - $rowp / 2.0}]
+    tie n -$xring $xring [expr {$r * $rowp - $rowp / 2.0}]
 }
 rect nwell [expr {-$xring - 0.8}] [expr {-$rowp / 2.0 - 0.8}] [expr {$xring + 0.8}] [expr {$ytop + $rowp / 2.0 + 0.8}]
 
@@ -217,9 +213,7 @@ for {set k 0} {$k <= 40} {incr k} {
     if {$k % 2 == 0} { v2strip $x [expr {$yc + 4}] } else { diode $x $yc 12.5 }
 }
 set rcin 28.11
-bus [expr {$xcin - $rcin - 1.5}] [expr {$xcin + $rcin + 1.5}] [expr {$yc + 4}]
-ringtap [expr {$xcin - $rcin}] -1 [expr {$yc + 4}]
-ringtap [expr {$xcin + $rcin}] 1 [expr {$yc + 4}]
+rail $xcin $rcin [expr {$yc + 4}]
 # output cascodes: even strips (sources) to XS / XK and the ring, odd strips (drains) to ISRC / NIN
 set rco 3.27
 foreach {xc ybus lo hi} [list $xcs [expr {$yc + 4}] [expr {$xcs - $rco - 1.5}] -2.2 \
@@ -307,9 +301,7 @@ for {set r 0} {$r < $nnrows} {incr r} {
     }
     dummies [list -$xnd $xnd] {-9.38 0 9.38} $ycn 10.0 [expr {$ycn + 4}]
     # VSS bus to the ring's sides and the VSS trunk; XN bus to the XN trunk
-    bus [expr {-$xnr - 1.5}] [expr {$xnr + 1.5}] [expr {$ycn + 4}]
-    ringtap -$xnr -1 [expr {$ycn + 4}]
-    ringtap $xnr 1 [expr {$ycn + 4}]
+    rail 0 $xnr [expr {$ycn + 4}]
     via 3 -90.0 [expr {$ycn + 4}]
     bus [expr {[nstrip 3] - 0.5}] [expr {[nstrip 15] + 0.5}] [expr {$ycn - 4}]
     via 3 42.0 [expr {$ycn - 4}]
@@ -325,7 +317,7 @@ set ybot [expr {$yrtop - ($nnrows - 1) * $nrowp}]
 # p-tap ring (VSS) round the pair and strips between the rows
 ring 0 [expr {($yrtop + $ybot) / 2.0}] [expr {2 * $xnr}] [expr {$nnrows * $nrowp}] p
 for {set r 1} {$r < $nnrows} {incr r} {
-    ptie -$xnr $xnr [expr {$yrtop - $r * $nrowp + $nrowp / 2.0}]
+    tie p -$xnr $xnr [expr {$yrtop - $r * $nrowp + $nrowp / 2.0}]
 }
 # GN: from the input NMOS cascode's sources to the top row's top gate strap
 trunk $xgn [expr {$yrtop + 9.9}] [expr {$yn - 1.5}]
