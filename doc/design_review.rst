@@ -2,7 +2,7 @@ Design review table
 ===================
 
 Each finding of the reviews of the channel's plan (R1..R11), of its first cuts (R12..R23) and
-of the built channel with the capacitive plan (R24..R48), each case found later (C1..C16,
+of the built channel with the capacitive plan (R24..R48), each case found later (C1..C17,
 N1..N4), with its failing case, its severity, the fix or the reason for none, and the bench, row
 or test that covers it with its figure now. Severity: *stops* (the
 channel does not work), *row* (a row of the specification fails), *budget* (a budget line is over,
@@ -521,3 +521,14 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        mirror_ptie_strips_missing; row mirror_bow
      - 0 parts beyond in mirror and osc_core, layout; mirror_bow 0.0014 / 0.0022 / 0.0074 %,
        extracted (mirror), run of signoff/mirror.toml on this layout
+   * - C17
+     - With the pair redrawn the operating point failed in supply (tt, 3.6 V), core_reversals
+       (tt), cap_supply and cap_supply_10p (ss_cold) and a trim sample: Newton steps drove the
+       dump follower's rppd past its vmax, a singular matrix, then NaN.
+     - stops
+     - The settled starts (settled.inc, cap_settled.inc, core_reversals) hold DUMP at VCM in
+       their .ic, as the follower holds it once settled.
+     - rows supply_sensitivity, conversion_spread, model_agreement, cap_supply_sensitivity,
+       cap_supply_sensitivity_10p
+     - supply_sensitivity 0.192 % at tt, conversion_spread 0.0075 %, model_agreement 0.073 %,
+       extracted, ``signoff sim`` at tt

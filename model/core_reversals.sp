@@ -18,8 +18,8 @@ core_reversals: what each reversal of the ramp costs, the summing node's step an
 * The slopes of the two lines (sa before, sb after) give Cint with the mirror's currents.
 * 10 k, 100 k, 1 M: a partial ramp near each threshold, not whole periods (a 1 MOhm period is
 * 0.5 ms): from the operating point with the ramp 100 mV before the trip, the latch set for the
-* right direction (.ic on the ramp, SUM at VCM and Q) and the core otherwise settled, to 90 mV
-* back inside the swing. 1 k: its half period (250 ns) leaves no room for that, so whole
+* right direction (.ic on the ramp, SUM and DUMP at VCM and Q) and the core otherwise settled,
+* to 90 mV back inside the swing. 1 k: its half period (250 ns) leaves no room for that, so whole
 * periods from a settled state (the ramp at 0.95 V, rising) and the second reversal at each
 * threshold (the third gave the same l within 0.01 ns, tt).
 * Writes reversals.txt, a line a reversal: side (1 upper, 0 lower), iin, l, the step (V), sa,
@@ -30,7 +30,7 @@ IIN drain 0 {iin}
 .include $ROOT/benches/core_fixture.inc
 .csparam vth={vth}
 .csparam vtl={vtl}
-.ic v(xdut.ramp)={r0} v(xdut.sum)=1.05 v(xdut.q)={q0*vdd}
+.ic v(xdut.ramp)={r0} v(xdut.sum)=1.05 v(xdut.q)={q0*vdd} v(xdut.dump)=1.05
 .save v(xdut.ramp) v(xdut.sum) v(xdut.q) v(xdut.ch) v(xdut.cl) v(half) v(vcm)
 .control
 shell rm -f reversals.txt

@@ -57,6 +57,21 @@ between the rows, the farthest N+ now 10.5..11 um from a tie; `make latchup` (la
 KLayout, part of `make test`) measures LU.b part by part on both drawn blocks, and a planted fault
 (the strips left out) fails it.
 
+**With the pair redrawn, operating points failed.** The first clean-clone run with the four rows
+lost the operating point in supply (tt, 3.6 V), in the model bench's core_reversals (tt, the
+lower threshold at 20 uA), in cap_supply and cap_supply_10p (ss_cold) and in a trim sample: Newton
+steps drove the dump follower's compensation resistor (rppd, r3_cmc) past its vmax, a singular
+matrix at its inner node, then NaN everywhere. Nothing in the new netlist was wrong: in scratch
+copies of core_reversals the NMOS pair's finger count alone (ng 8, 16, 20 .. 64 with the same
+widths) made the op converge or fail with no order, KLU in place of SPARSE moved the failures to
+other runs (a tempco sample), and gmin 1e-12, gmin and source steps, itl1 and a .nodeset of the
+mirror's nodes did not help. Fix: the settled starts (settled.inc, cap_settled.inc, core_reversals)
+hold DUMP at VCM in their .ic, as the follower holds it once settled; the four failing
+core_reversals variants and the whole channel at 3.6 V then converged, and supply (0.192 %) and
+the model rows (conversion_spread 0.0075 %, model_agreement 0.073 %) read as before at tt
+(`signoff sim`, extracted). The mismatch samples that fail in the mux's resistors (trim,
+tempco) are not mended by it (pending).
+
 **The extracted mirror bowed 0.36..0.63 % under the simulator's rshunt.** Magic extracts each
 finger as a device, 488 in the mirror; rshunt (1 pA/V from every node to ground, device-internal
 nodes included) then drew about 1.7 nA out of the gate node G, a leakage at the input of the
