@@ -526,8 +526,8 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        (tt), cap_supply and cap_supply_10p (ss_cold) and a trim sample: Newton steps drove the
        dump follower's rppd past its vmax, a singular matrix, then NaN.
      - stops
-     - The settled starts (settled.inc, cap_settled.inc, core_reversals) hold DUMP at VCM in
-       their .ic, as the follower holds it once settled.
+     - DUMP held at VCM in the .ic of supply, cap_supply, cap_supply_10p and core_reversals, as
+       the follower holds it once settled (in the shared starts it stopped C-mode transients).
      - rows supply_sensitivity, conversion_spread, model_agreement, cap_supply_sensitivity,
        cap_supply_sensitivity_10p
      - supply_sensitivity 0.192 % at tt, conversion_spread 0.0075 %, model_agreement 0.073 %,

@@ -63,14 +63,17 @@ lower threshold at 20 uA), in cap_supply and cap_supply_10p (ss_cold) and in a t
 steps drove the dump follower's compensation resistor (rppd, r3_cmc) past its vmax, a singular
 matrix at its inner node, then NaN everywhere. Nothing in the new netlist was wrong: in scratch
 copies of core_reversals the NMOS pair's finger count alone (ng 8, 16, 20 .. 64 with the same
-widths) made the op converge or fail with no order, KLU in place of SPARSE moved the failures to
+widths) made the op converge or fail in no order, KLU in place of SPARSE moved the failures to
 other runs (a tempco sample), and gmin 1e-12, gmin and source steps, itl1 and a .nodeset of the
-mirror's nodes did not help. Fix: the settled starts (settled.inc, cap_settled.inc, core_reversals)
-hold DUMP at VCM in their .ic, as the follower holds it once settled; the four failing
-core_reversals variants and the whole channel at 3.6 V then converged, and supply (0.192 %) and
-the model rows (conversion_spread 0.0075 %, model_agreement 0.073 %) read as before at tt
-(`signoff sim`, extracted). The mismatch samples that fail in the mux's resistors (trim,
-tempco) are not mended by it (pending).
+mirror's nodes did not help. Holding DUMP at VCM in the .ic, as the follower holds it once
+settled, made the four failing core_reversals variants and the whole channel at 3.6 V converge.
+Put into the shared starts (settled.inc, cap_settled.inc) it mended those rows but stopped three
+capacitive-mode transients on 'timestep too small' that had run without it (cap_trim tt sample 3,
+cap_mode_rc at ss_cold, cap_trim at ss_cold in a fault's copy): these runs are as sensitive as
+the operating points. Fix: the .ic on DUMP only in supply, cap_supply, cap_supply_10p and
+core_reversals, whose operating points need it; at tt supply read 0.192 % and the model rows
+conversion_spread 0.0075 % and model_agreement 0.073 %, as before (`signoff sim`, extracted). The
+mismatch samples whose operating points fail in the mux's resistors (trim, tempco) stay pending.
 
 **The extracted mirror bowed 0.36..0.63 % under the simulator's rshunt.** Magic extracts each
 finger as a device, 488 in the mirror; rshunt (1 pA/V from every node to ground, device-internal
