@@ -13,7 +13,8 @@ signoff/osc_core.toml, a clean clone through .ci/run): those of R1..R23, C1..C11
 the run of 3473722, before the capacitive mode, the comparator's second pair and the core's
 redrawing, and not updated since; those of R24..R48 and C12..C14 from the clean-clone run of
 74458d3 (60 minutes, with time-outs: where a figure is missing the row says so); that of C15
-from the clean-clone run of 64e1027 (109 minutes), which also made the README's results table.
+from the clean-clone run of 64e1027 (109 minutes); those of C16 and C17 from the clean-clone
+run of 1261568 (55 minutes), which also made the README's results table.
 They are given as tt / ss_cold / ff_hot where a row runs at the three corners. "Extracted": the bench simulated
 the drawn mirror and oscillator core from their extracted layouts, the rest from schematics;
 "schematic": the bench holds neither drawn block. "Pending" means that the row stands in
@@ -519,8 +520,8 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        tie. The kit's deck flags only a region wholly beyond: ``make latchup`` measures each part.
      - ``make latchup`` (in ``make test``, both drawn blocks); fault
        mirror_ptie_strips_missing; row mirror_bow
-     - 0 parts beyond in mirror and osc_core, layout; mirror_bow 0.0014 / 0.0022 / 0.0074 %,
-       extracted (mirror), run of signoff/mirror.toml on this layout
+     - 0 parts beyond in mirror and osc_core, layout; mirror_bow 0.001368 / 0.002176 /
+       0.007418 %, extracted (mirror); faults 2 of 2 (mirror); run of 1261568
    * - C17
      - With the pair redrawn the operating point failed in supply (tt, 3.6 V), core_reversals
        (tt), cap_supply and cap_supply_10p (ss_cold) and a trim sample: Newton steps drove the
@@ -530,5 +531,5 @@ the drawn mirror and oscillator core from their extracted layouts, the rest from
        the follower holds it once settled (in the shared starts it stopped C-mode transients).
      - rows supply_sensitivity, conversion_spread, model_agreement, cap_supply_sensitivity,
        cap_supply_sensitivity_10p
-     - supply_sensitivity 0.192 % at tt, conversion_spread 0.0075 %, model_agreement 0.073 %,
-       extracted, ``signoff sim`` at tt
+     - supply_sensitivity 0.192 / 0.0957 / 0.394 %, model_agreement 0.0727 / 0.0642 / 0.0477 %,
+       cap_supply_sensitivity_10p 0.0887 / 0.110 / 0.0786 %, extracted; run of 1261568
